@@ -1,0 +1,24 @@
+* onset: uniform 10 to 100 nA light step, strip pixels read
+.include lit_row.sp
+.include supplies.sp
+
+vdump7 dump7 0 {vdd}
+vdump8 dump8 0 {vdd}
+vdump9 dump9 0 {vdd}
+
+xlit vdd vddd 0 vsm vh iout
++ low low low low low low low low low low low low low low low low
++ vdd vdd vdd vdd vdd vdd vdd dump7 dump8 dump9 vdd vdd vdd vdd vdd vdd
++ lit_row left=10n right=10n step=10 tedge=5u
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.2u 170u
+let light = i(v.xlit.xpd8.vsense)
+let ipix7 = -i(vdump7)
+let ipix8 = -i(vdump8)
+let ipix9 = -i(vdump9)
+wrdata onset.dat light ipix7 ipix8 ipix9
+.endc
+.end

@@ -1,0 +1,39 @@
+"""Post script of the tau bench: PH2 time constant over the light levels."""
+
+from .fit import edge_time, time_constant
+from .metrics import worst_ratio
+from .report import reading, run, scaled
+from .waveform import column, positive_current
+
+LEVELS = ("3n", "10n", "30n", "100n", "300n")
+PIXELS = (7, 8, 9)
+
+
+def measure():
+    figures = []
+    taus = []
+    for level in LEVELS:
+        with reading(f"tau_{level}.dat") as table:
+            time = column(table, "time")
+            edge = edge_time(time, column(table, "light"))
+            for pixel in PIXELS:
+                current = positive_current(table, f"ipix{pixel}", start=edge)
+                tau = time_constant(time, current, edge)
+                taus.append(tau)
+                figures.append((f"tau_{level}_us", scaled(tau, 1e6)))
+
+    # one missing pixel voids the spread figures
+    if any(tau is None for tau in taus):
+        low = high = ratio = None
+    else:
+        low, high, ratio = min(taus) * 1e6, max(taus) * 1e6, worst_ratio(taus)
+    figures += [("tau_min_us", low), ("tau_max_us", high), ("tau_ratio", ratio)]
+    return figures
+
+
+def main():
+    run("tau", measure)
+
+
+if __name__ == "__main__":
+    main()

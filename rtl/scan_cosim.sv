@@ -1,0 +1,24 @@
+`timescale 1ns/1ps
+
+// Bench glue for d_cosim in ngspice: one input bus and one output bus around scan_sequencer.
+
+module scan_cosim (
+    input  wire [10:0] controls,
+    output wire [15:0] selects
+);
+
+    // controls is {clk, rst_n, run, dwell[7:0]}, first d_cosim input node first
+    wire [3:0] index;
+    wire       frame;
+
+    scan_sequencer sequencer (
+        .clk   (controls[10]),
+        .rst_n (controls[9]),
+        .run   (controls[8]),
+        .dwell (controls[7:0]),
+        .sel   (selects),
+        .index (index),
+        .frame (frame)
+    );
+
+endmodule

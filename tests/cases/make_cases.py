@@ -1,0 +1,219 @@
+# Generates the synthetic run folders in tests/cases that the post-script tests read.
+# Rerun it from the project root after changing a case.
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+EDGE = 10e-6
+RISE = 10e-9
+FAST_TAU = 2e-6
+FAST_SHARE = 0.3
+
+# tau bench: slow pole per light level, scaled per pixel
+TAU_US = {"3n": 23.0, "10n": 21.0, "30n": 20.0, "100n": 19.0, "300n": 17.0}
+LIGHT_A = {"3n": 3e-9, "10n": 10e-9, "30n": 30e-9, "100n": 100e-9, "300n": 300e-9}
+TAU_PIXEL_SCALE = {7: 0.97, 8: 1.0, 9: 1.04}
+
+# onset bench: PH1 peak ratio per pixel
+ONSET_RATIO = {7: 2.5, 8: 2.0, 9: 3.2}
+ONSET_PEAK_TIME = 50e-9
+
+# stepdown bench: recovery pole per pixel, and a pixel that rings to the end of the record
+STEPDOWN_TAU = {7: 2e-6, 8: 3e-6, 9: 3e-6}
+STEPDOWN_RINGING = 9
+STEPDOWN_HIGH = 60e-9
+STEPDOWN_LOW = 6e-9
+
+# edge bench: steady readings
+EDGE_NA = {8: 40.0, 15: 30.0}
+
+# mismatch bench: one row sample
+MISMATCH_TAU_US = [20.0, 21.2, 19.1, 20.6, 18.9, 20.3, 21.8, 19.6,
+                   20.1, 19.3, 20.9, 18.4, 20.4, 21.0, 19.8, 20.0]
+MISMATCH_OUTPUT_NA = [30.0, 30.9, 29.4, 30.3, 31.1, 29.0, 30.2, 29.7,
+                      30.6, 29.9, 30.4, 28.8, 30.1, 31.4, 29.5, 30.0]
+
+# power bench: supply currents after the start-up transient
+POWER_VDD = 1.2
+POWER_IVDD = 5e-6
+POWER_IVDDD = 0.5e-6
+
+# main bench: scanned readings, dim half 0 to 7 and bright half 8 to 15
+MAIN_NA = [8.0, 8.2, 7.9, 8.1, 8.3, 7.8, 8.6, 9.5,
+           42.0, 34.0, 31.5, 30.8, 30.2, 30.5, 30.1, 30.0]
+MAIN_SLOT = 1e-6
+MAIN_HIGH = 0.95e-6
+MAIN_EDGE = 2e-9
+
+# startup bench: settling pole after the ramp, and the slope factor shown by vr
+STARTUP_IREF = 1e-6
+STARTUP_SLOPE = 1.35
+STARTUP_TEMP_C = 27.0
+STARTUP_FAST_TAU = 5e-6
+STARTUP_SLOW_TAU = 10e-6
+STARTUP_SLOW_LAG = 0.1
+
+
+def write_table(path, columns):
+    """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + "  ".join(f"{value:.8e}" for value in row) + " " for row in data]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def step_axis(stop, rows, edge=EDGE, extra=()):
+    """Uneven time axis, sparse before the edge and densest just after it."""
+    rng = np.random.default_rng(7)
+    before = np.linspace(0, edge - RISE, 20)
+    spread = np.linspace(0, 1, rows - 20)
+    spread[1:-1] += rng.uniform(-0.3, 0.3, rows - 22) / (rows - 20)
+    after = edge + RISE + (stop - edge - RISE) * np.sort(spread) ** 2
+    return np.unique(np.concatenate((before, after, [edge], list(extra))))
+
+
+def light_step(time, before, after, edge=EDGE):
+    return np.interp(time, [edge - RISE / 2, edge + RISE / 2], [before, after])
+
+
+def two_pole(time, start, change, tau, edge=EDGE):
+    """Single-pole step of slow tau with a fast 2 us pole on top."""
+    x = np.clip(time - edge, 0, None)
+    return start + change * (1 - (1 - FAST_SHARE) * np.exp(-x / tau) - FAST_SHARE * np.exp(-x / FAST_TAU))
+
+
+def write_tau(folder, tau_us=TAU_US):
+    time = step_axis(EDGE + 180e-6, 400)
+    for level, tau in tau_us.items():
+        light = LIGHT_A[level]
+        columns = {"time": time, "light": light_step(time, light, 1.2 * light)}
+        for pixel, scale in TAU_PIXEL_SCALE.items():
+            columns[f"ipix{pixel}"] = two_pole(time, 0.8 * light, 0.16 * light, tau * scale * 1e-6)
+        write_table(Path(folder) / f"tau_{level}.dat", columns)
+
+
+def onset_wave(time, low, high, ratio, edge=EDGE):
+    """Linear rise to ratio times the step in 50 ns, then a 10 us decay to the settled level."""
+    x = time - edge
+    change = high - low
+    decay = low + change * (1 + (ratio - 1) * np.exp(-np.clip(x - ONSET_PEAK_TIME, 0, None) / 10e-6))
+    rise = low + ratio * change * np.clip(x, 0, None) / ONSET_PEAK_TIME
+    return np.where(x < ONSET_PEAK_TIME, rise, decay)
+
+
+def write_onset(folder):
+    time = step_axis(EDGE + 200e-6, 300, extra=[EDGE + ONSET_PEAK_TIME])
+    columns = {"time": time, "light": light_step(time, 10e-9, 100e-9)}
+    for pixel, ratio in ONSET_RATIO.items():
+        columns[f"ipix{pixel}"] = onset_wave(time, 10e-9, 60e-9, ratio)
+    write_table(Path(folder) / "onset.dat", columns)
+
+
+def write_stepdown(folder):
+    time = step_axis(EDGE + 100e-6, 300)
+    end = time[-1]
+    x = np.clip(time - EDGE, 0, None)
+    columns = {"time": time, "light": light_step(time, 100e-9, 10e-9)}
+    for pixel, tau in STEPDOWN_TAU.items():
+        if pixel == STEPDOWN_RINGING:
+            settled = STEPDOWN_LOW * (1 + 0.3 * np.cos(2 * np.pi * (time - end) / 20e-6))
+        else:
+            settled = STEPDOWN_LOW
+        columns[f"ipix{pixel}"] = settled + (STEPDOWN_HIGH - STEPDOWN_LOW) * np.exp(-x / tau)
+    write_table(Path(folder) / "stepdown.dat", columns)
+
+
+def write_edge(folder, edge_na=EDGE_NA):
+    time = np.linspace(0, 200e-6, 201) + np.r_[0, np.tile([0.2e-6, -0.2e-6], 100)]
+    decay = np.exp(-time / 5e-6)
+    columns = {"time": time,
+               "ipix8": edge_na[8] * 1e-9 * (1 + 0.5 * decay),
+               "ipix15": edge_na[15] * 1e-9 * (1 - 0.3 * decay)}
+    write_table(Path(folder) / "edge.dat", columns)
+
+
+def write_mismatch(folder):
+    time = step_axis(EDGE + 180e-6, 280)
+    columns = {"time": time, "light": light_step(time, 30e-9, 36e-9)}
+    for pixel, (tau, output) in enumerate(zip(MISMATCH_TAU_US, MISMATCH_OUTPUT_NA)):
+        columns[f"ipix{pixel}"] = two_pole(time, output * 1e-9, 0.2 * output * 1e-9, tau * 1e-6)
+    write_table(Path(folder) / "mismatch.dat", columns)
+
+
+def write_power(folder):
+    time = 100e-6 * np.linspace(0, 1, 120) ** 1.5
+    columns = {"time": time,
+               "vdd": np.full(time.size, POWER_VDD),
+               "ivdd": POWER_IVDD * (1 + 2 * np.exp(-time / 2e-6)),
+               "vddd": np.full(time.size, POWER_VDD),
+               "ivddd": np.full(time.size, POWER_IVDDD)}
+    write_table(Path(folder) / "power.dat", columns)
+
+
+def main_slots():
+    """Select windows (start, stop) of the sixteen pixels, edges at half swing."""
+    return [(MAIN_SLOT * (pixel + 1), MAIN_SLOT * (pixel + 1) + MAIN_HIGH) for pixel in range(16)]
+
+
+def write_main(folder, slots=None, readings_na=MAIN_NA):
+    slots = main_slots() if slots is None else slots
+    marks = [0.0, MAIN_SLOT * 18]
+    for start, stop in slots:
+        marks += [start - MAIN_EDGE / 2, start + MAIN_EDGE / 2, stop - MAIN_EDGE / 2, stop + MAIN_EDGE / 2]
+        marks += list(np.linspace(start + 20e-9, stop - 20e-9, 9))
+    time = np.unique(marks)
+    vddd = np.full(time.size, POWER_VDD)
+    iout = np.full(time.size, 1e-9)
+    columns = {"time": time, "iout": iout, "vddd": vddd}
+    for pixel, (start, stop) in enumerate(slots):
+        columns[f"sel{pixel}"] = POWER_VDD * np.interp(
+            time, [start - MAIN_EDGE / 2, start + MAIN_EDGE / 2, stop - MAIN_EDGE / 2, stop + MAIN_EDGE / 2],
+            [0, 1, 1, 0])
+
+    # the readout holds each pixel until the next select rises
+    order = sorted(range(len(slots)), key=lambda pixel: slots[pixel][0])
+    for pixel in order:
+        start = slots[pixel][0]
+        held = time >= start
+        iout[held] = readings_na[pixel] * 1e-9 * (1 + 0.5 * np.exp(-(time[held] - start) / 50e-9))
+    write_table(Path(folder) / "main.dat", columns)
+
+
+def startup_vr_volts(slope=STARTUP_SLOPE, celsius=STARTUP_TEMP_C):
+    return slope * 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19 * math.log(8)
+
+
+def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE):
+    """After the fast ramp iref rises from zero, and during the slow one it lags the supply by 10%."""
+    resistance = startup_vr_volts(slope) / STARTUP_IREF
+    for name, ramp, tau, lag in (("startup_fast.dat", 1e-6, STARTUP_FAST_TAU, 1.0),
+                                 ("startup_slow.dat", 1e-3, STARTUP_SLOW_TAU, STARTUP_SLOW_LAG)):
+        ramp_start, ramp_end = 1e-6, 1e-6 + ramp
+        reach = ramp_start + 0.99 * ramp
+        time = np.unique(np.concatenate((np.linspace(0, reach, 40), [ramp_end],
+                                         reach + 200e-6 * np.linspace(0, 1, 160) ** 2)))
+        vdd = POWER_VDD * np.clip((time - ramp_start) / ramp, 0, 1)
+        climb = (1 - lag) * iref * np.clip((time - ramp_start) / (reach - ramp_start), 0, 1)
+        tail = iref * (1 - lag * np.exp(-np.clip(time - reach, 0, None) / tau))
+        current = np.where(time < reach, climb, tail)
+        write_table(Path(folder) / name, {"time": time, "vdd": vdd, "iref": current, "vr": current * resistance})
+
+
+WRITERS = {"tau": write_tau, "onset": write_onset, "stepdown": write_stepdown, "edge": write_edge,
+           "mismatch": write_mismatch, "power": write_power, "main": write_main, "startup": write_startup}
+
+
+def main():
+    root = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
+    for bench, writer in WRITERS.items():
+        folder = root / bench
+        folder.mkdir(parents=True, exist_ok=True)
+        writer(folder)
+
+
+if __name__ == "__main__":
+    main()

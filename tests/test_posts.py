@@ -1,0 +1,218 @@
+import filecmp
+import shutil
+
+import numpy as np
+import pytest
+
+import make_cases as cases
+from conftest import CASES
+from measure.waveform import read_table
+
+BENCHES = list(cases.WRITERS)
+
+
+def values(figures, name):
+    return [value for key, value in figures if key == name]
+
+
+def rewrite(path, **changes):
+    """Rewrite a table with some columns replaced."""
+    table = dict(read_table(path))
+    table.update(changes)
+    cases.write_table(path, table)
+
+
+def copy_case(bench, tmp_path):
+    folder = tmp_path / bench
+    shutil.copytree(CASES / bench, folder)
+    return folder
+
+
+# committed cases
+
+def test_cases_are_current_and_small(tmp_path):
+    for bench, writer in cases.WRITERS.items():
+        (tmp_path / bench).mkdir()
+        writer(tmp_path / bench)
+        for fresh in (tmp_path / bench).iterdir():
+            committed = CASES / bench / fresh.name
+            assert filecmp.cmp(fresh, committed, shallow=False), f"{committed} is stale; rerun make_cases.py"
+            assert committed.stat().st_size < 100_000
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_normal_output_is_clean(post, bench):
+    process, figures = post(bench, CASES / bench)
+    assert process.returncode == 0, process.stderr
+    assert process.stderr == ""
+    assert "error" not in process.stdout.lower() and "fatal" not in process.stdout.lower()
+    assert figures
+
+
+def test_tau_post(post):
+    _, figures = post("tau", CASES / "tau")
+    taus = []
+    for level, tau in cases.TAU_US.items():
+        expected = [tau * scale for scale in cases.TAU_PIXEL_SCALE.values()]
+        assert values(figures, f"tau_{level}_us") == pytest.approx(expected, rel=0.005)
+        taus += expected
+    assert values(figures, "tau_min_us") == pytest.approx([min(taus)], rel=0.005)
+    assert values(figures, "tau_max_us") == pytest.approx([max(taus)], rel=0.005)
+    assert values(figures, "tau_ratio") == pytest.approx([max(taus) / min(taus)], rel=0.005)
+
+
+def test_tau_post_either_order(post, tmp_path):
+    results = []
+    for order in (1, -1):
+        folder = tmp_path / f"order{order}"
+        folder.mkdir()
+        levels = list(cases.TAU_US)
+        cases.write_tau(folder, dict(zip(levels, list(cases.TAU_US.values())[::order])))
+        _, figures = post("tau", folder)
+        results.append([values(figures, name) for name in ("tau_min_us", "tau_max_us", "tau_ratio")])
+    assert results[0] == results[1]
+    assert results[0][0][0] == pytest.approx(17 * 0.97, rel=0.005)
+    assert results[0][1][0] == pytest.approx(23 * 1.04, rel=0.005)
+
+
+def test_tau_post_with_a_flat_pixel(post, tmp_path):
+    folder = copy_case("tau", tmp_path)
+    path = folder / "tau_100n.dat"
+    rewrite(path, ipix8=np.full(read_table(path)["time"].size, 80e-9))
+    _, figures = post("tau", folder)
+    assert values(figures, "tau_100n_us")[0] == pytest.approx(19 * 0.97, rel=0.005)
+    assert values(figures, "tau_100n_us")[1] is None
+    assert values(figures, "tau_min_us") == values(figures, "tau_max_us") == values(figures, "tau_ratio") == [None]
+
+
+def test_onset_post(post):
+    _, figures = post("onset", CASES / "onset")
+    assert values(figures, "ph1_peak_ratio") == pytest.approx(list(cases.ONSET_RATIO.values()), rel=1e-3)
+
+
+def test_stepdown_post(post):
+    _, figures = post("stepdown", CASES / "stepdown")
+    recovery = values(figures, "recovery_us")
+    swing = np.log((cases.STEPDOWN_HIGH - cases.STEPDOWN_LOW) / (0.1 * cases.STEPDOWN_LOW))
+    assert recovery[:2] == pytest.approx([2 * swing, 3 * swing], rel=0.01)
+    assert recovery[2] is None
+
+
+@pytest.mark.parametrize("edge_na, far_na", [(40.0, 30.0), (30.0, 40.0)])
+def test_edge_post(post, tmp_path, edge_na, far_na):
+    folder = tmp_path / "edge"
+    folder.mkdir()
+    cases.write_edge(folder, {8: edge_na, 15: far_na})
+    _, figures = post("edge", folder)
+    assert figures == [("edge_excess_pct", pytest.approx(100 * (edge_na / far_na - 1), rel=1e-6)),
+                       ("ipix8_na", pytest.approx(edge_na, rel=1e-6)),
+                       ("ipix15_na", pytest.approx(far_na, rel=1e-6))]
+
+
+def test_mismatch_post(post):
+    _, figures = post("mismatch", CASES / "mismatch")
+    taus = np.array(cases.MISMATCH_TAU_US)
+    outputs = np.array(cases.MISMATCH_OUTPUT_NA)
+    assert values(figures, "tau_sigma_pct")[0] == pytest.approx(100 * taus.std(ddof=1) / taus.mean(), abs=0.05)
+    assert values(figures, "tau_mean_us")[0] == pytest.approx(taus.mean(), rel=0.005)
+    assert values(figures, "ph1_sigma_pct")[0] == pytest.approx(100 * outputs.std(ddof=1) / outputs.mean(), rel=1e-4)
+
+
+def test_power_post(post):
+    _, figures = post("power", CASES / "power")
+    expected = cases.POWER_VDD * (cases.POWER_IVDD + cases.POWER_IVDDD) * 1e6
+    assert figures == [("supply_uw", pytest.approx(expected, rel=1e-4))]
+
+
+def test_main_post(post):
+    _, figures = post("main", CASES / "main")
+    readings = [values(figures, f"ipix{pixel}_na")[0] for pixel in range(16)]
+    assert readings == pytest.approx(cases.MAIN_NA, rel=1e-4)
+    assert values(figures, "edge_excess_pct")[0] == pytest.approx(100 * (42 / 30 - 1), rel=1e-4)
+
+
+@pytest.mark.parametrize("slots, words", [
+    ("never", "sel5 is never asserted"),
+    ("twice", "sel2 is asserted in 2 separate windows"),
+    ("overlap", "sel3 and sel4 are both asserted"),
+])
+def test_main_post_refuses_bad_selects(post, tmp_path, slots, words):
+    windows = cases.main_slots()
+    if slots == "overlap":
+        windows[3] = (windows[3][0], windows[4][0] + 20e-9)
+    folder = tmp_path / "main"
+    folder.mkdir()
+    cases.write_main(folder, windows)
+    path = folder / "main.dat"
+    table = read_table(path)
+    if slots == "never":
+        rewrite(path, sel5=np.zeros(table["time"].size))
+    elif slots == "twice":
+        rewrite(path, sel2=np.maximum(table["sel2"], table["sel12"]))
+    process, _ = post("main", folder)
+    assert process.returncode != 0
+    assert words in process.stderr
+
+
+def test_startup_post(post):
+    _, figures = post("startup", CASES / "startup")
+    assert values(figures, "settle_us") == pytest.approx(
+        [5 * np.log(50), 10 * np.log(cases.STARTUP_SLOW_LAG / 0.02)], rel=0.005)
+    assert values(figures, "iref_na") == pytest.approx([1000, 1000], rel=1e-4)
+    assert values(figures, "vr_over_ut_ln8") == pytest.approx([1.35, 1.35], rel=1e-4)
+
+
+def test_startup_post_stuck_reference(post, tmp_path):
+    folder = tmp_path / "startup"
+    folder.mkdir()
+    cases.write_startup(folder, iref=1e-15)
+    _, figures = post("startup", folder)
+    assert values(figures, "settle_us") == [None, None]
+    assert values(figures, "vr_over_ut_ln8")[0] < 0.01
+
+
+def test_startup_post_temperature(post):
+    # at 85 C the same vr reads as a slope factor of 1.13, outside the conducting range
+    _, figures = post("startup", CASES / "startup", temp="85")
+    assert values(figures, "settle_us") == [None, None]
+    for temp in (None, "hot"):
+        process, _ = post("startup", CASES / "startup", temp=temp)
+        assert process.returncode != 0
+        assert "SIGNOFF_TEMP" in process.stderr
+
+
+# unreadable inputs
+
+FAULTS = {
+    "missing": lambda text: None,
+    "empty": lambda text: "",
+    "header only": lambda text: text.splitlines(keepends=True)[0],
+    "truncated": lambda text: text[: text.rindex("e-0")],
+    "garbled": lambda text: text.replace("e-08", "e-0B", 1),
+}
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+@pytest.mark.parametrize("bench, name", [("edge", "edge.dat"), ("tau", "tau_30n.dat"), ("main", "main.dat")])
+def test_unreadable_file_fails_the_post(post, tmp_path, fault, bench, name):
+    folder = copy_case(bench, tmp_path)
+    path = folder / name
+    text = FAULTS[fault](path.read_text())
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    process, _ = post(bench, folder)
+    assert process.returncode != 0
+    assert process.stdout == ""
+    assert len(process.stderr.strip().splitlines()) == 1
+    assert str(path) in process.stderr
+
+
+def test_negative_pixel_current_fails_the_post(post, tmp_path):
+    folder = copy_case("edge", tmp_path)
+    path = folder / "edge.dat"
+    rewrite(path, ipix15=-read_table(path)["ipix15"])
+    process, _ = post("edge", folder)
+    assert process.returncode != 0
+    assert "ipix15" in process.stderr and "positive" in process.stderr
