@@ -11,7 +11,7 @@ rrst rstsrc rst_n 100
 vrun runsrc 0 pwl(0 0 100n 0 100.2n {vddd})
 rrun runsrc run 100
 
-* one pixel every 16 clock cycles, 320 ns
+* one pixel every 16 clock cycles, 320 ns; the record ends before pixel 0 returns
 xscan clk rst_n run vddd 0
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + scan_driver dwell=15
@@ -25,7 +25,7 @@ xlit vdd vddd 0 vsm vh iout
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 5.4u
+tran 5n 5.2u
 let iout = -i(vtia)
 let vddd = v(vddd)
 let sel0 = v(sel0)

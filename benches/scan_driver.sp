@@ -4,10 +4,13 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + dwell=15
 
+* The bridges and the dwell bits work against ground, so vss must be node 0.
+* libvvp runs one simulation per process: one scan_driver per deck, one transient per ngspice run.
+
 * control inputs
 acontrol [clk rst_n run] [clk_d rst_n_d run_d] control_bridge
 
-* dwell bits, MSB first
+* dwell bits from the instance parameter (0 to 255), MSB first
 vdwell7 dwell7 vss {vddd * (floor(dwell / 128) - 2 * floor(dwell / 256))}
 vdwell6 dwell6 vss {vddd * (floor(dwell / 64) - 2 * floor(dwell / 128))}
 vdwell5 dwell5 vss {vddd * (floor(dwell / 32) - 2 * floor(dwell / 64))}
@@ -46,7 +49,9 @@ xbuf14 sel14 raw14 vddd vss sg13g2_buf_1
 xbuf15 sel15 raw15 vddd vss sg13g2_buf_1
 
 * models
+* One threshold at half supply keeps a slow edge from passing through X.
 .model control_bridge adc_bridge in_low={vddd / 2} in_high={vddd / 2} rise_delay=10p fall_delay=10p
+* ngspice lowers the case of sim_args, so the path must be lower case in a manual run.
 .model scan_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/scan_cosim.vvp"] delay=100p
 .model select_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd / 2} t_rise=100p t_fall=100p
 .ends scan_driver

@@ -49,9 +49,10 @@ def measure():
             if overlap > MAX_OVERLAP:
                 raise MeasureError(f"sel{first} and sel{second} are both asserted for {overlap * 1e9:.3g} ns")
 
-        # each pixel is read over the last quarter of its window
+        # each pixel is read over the last quarter of its window, short of the select edge that ends it,
+        # because the next select's edge couples a spike into the bus at that instant
         for start, stop in windows:
-            start = stop - (stop - start) / 4
+            start, stop = stop - (stop - start) / 4, stop - (stop - start) / 50
             current = positive_current(table, "iout", start=start, stop=stop)
             readings.append(window_mean(time, current, start, stop))
         excess = edge_excess_pct(readings[EDGE_PIXEL], readings[FAR_PIXEL])

@@ -7,18 +7,15 @@ module scan_cosim (
     output wire [15:0] selects
 );
 
-    // controls is {clk, rst_n, run, dwell[7:0]}, first d_cosim input node first
-    wire [3:0] index;
-    wire       frame;
-
+    // d_cosim maps its first node onto the MSB, so controls is {clk, rst_n, run, dwell[7:0]}
     scan_sequencer sequencer (
         .clk   (controls[10]),
         .rst_n (controls[9]),
         .run   (controls[8]),
         .dwell (controls[7:0]),
         .sel   (selects),
-        .index (index),
-        .frame (frame)
+        .index (),
+        .frame ()
     );
 
 endmodule

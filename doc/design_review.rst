@@ -1,0 +1,82 @@
+Design review of the row plan
+=============================
+
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand and with small
+numerical models. A second reading of the plan added case 10. Each finding is kept here with the fix we carried into the
+design and the test or run that covers it. Runs named here are the signoff configuration signoff/rosedge.toml, bench
+and corner as given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A time-constant fit started 2 us after the light edge reads the input, diffusor and PH1 poles at 3 nA. A true
+       20 us read as 16.5 to 23.6 us, and the error fell on the minimum, maximum and ratio.
+     - high
+     - The fit runs from 20 us to 160 us after the edge on a 170 us record, and is repeated from 30 us. A pixel whose two
+       fits differ by more than 2% gives no value, so the row fails.
+     - tau bench at every corner; pytest cases of a two-pole step in both step directions, including one that shows a
+       fit from 2 us missing by more than 2%
+   * - 2
+     - With the PH1 summing node at the gate voltage of a long NMOS diode, the a*H and k*L sinks leave saturation at
+       3 nA and ff_hot, and the edge excess fell from 68% to 13%.
+     - high
+     - A wide PMOS common-gate transistor (gate on vcg) holds the node a little above the diode levels. NMOS in this kit
+       show a strong drain dependence even at 2 um (about 50% more current from 0.2 V to 0.8 V of drain), so the
+       sinks' drains are kept within about 0.1 V of their diodes' drains instead of far above them, and the PH2 input
+       flip and shift sink are cascoded.
+     - lowest summing-node voltage printed by the tau bench (ph1_node_min_v); tau and edge benches at ff_hot
+   * - 3
+     - A reference pair at an inversion coefficient of 0.3 puts I_ref 18% high and typical tau at 16.9 us.
+     - high
+     - The reference pair runs at an inversion coefficient of 0.02 or less at ff_hot, M is set from the simulated
+       typical I_ref, and C counts every capacitance on the state node.
+     - tau_typ row; startup bench prints the inversion coefficient (ref_ic) and I_ref (iref_na)
+   * - 4
+     - Reading sixteen pixels by scanning the bus with a 50 MHz clock cost about 15 CPU minutes a sample.
+     - high
+     - Every pixel has its own dump pin. The tau, onset, edge, stepdown and mismatch benches read dump pins with the
+       selects static, and only the main bench clocks the sequencer, for one frame from the operating point.
+     - mismatch bench; CI wall time recorded in the README
+   * - 5
+     - The sequencer held every select low after reset and rotated an empty ring forever.
+     - medium
+     - It loads pixel 0 on the first step after run rises and whenever the selects are not exactly one-hot.
+     - main bench at tt (main_tt row); the sequencer's own bench is not built yet and is listed in signoff/pending
+   * - 6
+     - The power netlist had no bias block, so the gate lines were undriven or ideal.
+     - medium
+     - row_schematic holds the bias block and power is read on vdd and vddd.
+     - power bench
+   * - 7
+     - On the 10 to 100 nA step the a*H term waits for the diffusor node, and the onset ratio came out at 3.3 to 4.4.
+     - medium
+     - The H path settles in a third of the input node's time or less at every corner.
+     - onset bench at every corner; the crossings are not run yet and are listed in signoff/pending
+   * - 8
+     - On a 100 to 10 nA step the PH1 sum goes to about -23 nA. The node discharged and then needed 8 to 12 us to
+       recharge before the bus moved.
+     - medium
+     - I_s enters the output diode directly, so the output rests at I_s while the sum is negative. The summing node
+       falls only to the level where the sinks leave saturation (about 0.1 V below its normal level), and an NMOS clamp
+       on vcg holds it there.
+     - stepdown bench (recovery_us, a stretch row of the project's own)
+   * - 9
+     - The plan said tying vh to vdd moves lambda by a factor of five over the supply range. It is about 35.
+     - low
+     - vh and vsm are pins held at one value. The lateral and vertical sizes give lambda = 1.5 at vsm = vh, so the gate
+       difference is zero and lambda does not move with temperature either.
+     - edge bench at every corner
+   * - 10
+     - The start-up bench could pass a reference that never starts, because a dead bias sits flat at zero and is
+       settled as soon as the ramp ends.
+     - high
+     - Settling is measured against the conducting current at the same corner. The final voltage across R must lie
+       between 1.15 and 1.7 UT ln 8 (the range of n), or settle_us is printed as failed and the row fails.
+     - startup bench; pytest case of a reference stuck at zero current
