@@ -32,7 +32,7 @@ xmirror mirror ngate vss vss sg13_lv_nmos w=8u l=10u ng=16 as=2.72p ad=2.72p ps=
 xmirrorcas pgate cascode mirror vss sg13_lv_nmos w=16u l=10u ng=16 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 
 * vtau. Fourteen of the pixel's own unit device form the diode, so the pixel's unit carries
-* I0 = I_ref / M with M = 16 * 14 * 0.5u / (xtausink width), 249 here, set for tau = 20 us at tt.
+* I0 = I_ref / M with M = 16 * 14 * 0.5u / (xtausink width), 234 here, set for tau = 20 us at tt.
 * Trim M by the unit count, or by the widths of xtausink and xtaucas together (cascode twice the sink).
 xtau1 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtau2 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -49,8 +49,8 @@ xtau12 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 xtau13 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtau14 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * one mirror finger trimmed to 0.495u for I0 = 0.89 nA at tt, and its cascode
-xtaucas vtau cascode tausink vss sg13_lv_nmos w=0.9u l=10u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xtausink tausink ngate vss vss sg13_lv_nmos w=0.45u l=10u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xtaucas vtau cascode tausink vss sg13_lv_nmos w=0.956u l=10u as=0.325p ad=0.325p ps=2.592u pd=2.592u
+xtausink tausink ngate vss vss sg13_lv_nmos w=0.478u l=10u as=0.163p ad=0.163p ps=1.636u pd=1.636u
 
 * vstd. Six unit devices carry 6 * I_s, from a mirror finger trimmed for I_s = 2 nA at tt
 xstd1 vstd vstd vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -10,6 +10,6 @@ xright right vsm inj vdd sg13_lv_pmos w=0.9u l=0.8u as=0.31p ad=0.31p ps=2.48u p
 xvert h_gate vh inj vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * H diode, twice the PH1 sink so a = 0.5
-xhdiode1 h_gate h_gate vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhdiode2 h_gate h_gate vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhdiode1 h_gate h_gate vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhdiode2 h_gate h_gate vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends diffusor
