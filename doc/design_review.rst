@@ -28,9 +28,10 @@ and corner as given.
        3 nA and ff_hot, and the edge excess fell from 68% to 13%.
      - high
      - A wide PMOS common-gate transistor (gate on vcg) holds the node a little above the diode levels. NMOS in this kit
-       show a strong drain dependence even at 2 um (about 50% more current from 0.2 V to 0.8 V of drain), so the
-       sinks' drains are kept within about 0.1 V of their diodes' drains instead of far above them, and the PH2 input
-       flip and shift sink are cascoded.
+       show a strong drain dependence even at 8 um (30% more current from 0.2 V to 0.8 V of drain), so the sinks'
+       drains are kept within about 0.1 V of their diodes' drains instead of far above them. The PH2 input flip and
+       shift sink are cascoded, with lower devices built from minimum-length segments, which stay above 4 UT at
+       ff_hot where a long NMOS at 1 nA sits within 20 mV of vss.
      - lowest summing-node voltage printed by the tau bench (ph1_node_min_v); tau and edge benches at ff_hot
    * - 3
      - A reference pair at an inversion coefficient of 0.3 puts I_ref 18% high and typical tau at 16.9 us.
@@ -58,15 +59,17 @@ and corner as given.
      - On the 10 to 100 nA step the a*H term waits for the diffusor node, and the onset ratio came out at 3.3 to 4.4.
      - medium
      - The H path settles in a third of the input node's time or less at every corner.
-     - onset bench at every corner; the crossings are not run yet and are listed in signoff/pending
+     - onset bench at every corner (2.45 to 2.93 in the full signoff run); the crossings are not run yet and are
+       listed in signoff/pending
    * - 8
      - On a 100 to 10 nA step the PH1 sum goes to about -23 nA. The node discharged and then needed 8 to 12 us to
        recharge before the bus moved.
      - medium
-     - I_s enters the output diode directly, so the output rests at I_s while the sum is negative. The summing node
-       falls only to the level where the sinks leave saturation (about 0.1 V below its normal level), and an NMOS clamp
-       on vcg holds it there.
-     - stepdown bench (recovery_us, a stretch row of the project's own)
+     - The summing node is held near the NMOS diode levels, so when the sum turns negative it falls by only about
+       0.1 V before the sinks leave saturation, and it recharges in about a microsecond once the sum turns positive.
+       The NMOS clamp on vcg is minimum length so that it leaks nothing at ff_hot, where it rarely conducts. I_s joins
+       the sum, so the output rests near zero rather than at I_s while the sum is negative.
+     - stepdown bench (recovery_us, a stretch row of the project's own: 86 us at tt, 113 us at ss_cold and 6.7 us at ff_hot against 85 us in the full signoff run)
    * - 9
      - The plan said tying vh to vdd moves lambda by a factor of five over the supply range. It is about 35.
      - low
@@ -79,4 +82,5 @@ and corner as given.
      - high
      - Settling is measured against the conducting current at the same corner. The final voltage across R must lie
        between 1.15 and 1.7 UT ln 8 (the range of n), or settle_us is printed as failed and the row fails.
-     - startup bench; pytest case of a reference stuck at zero current
+     - startup bench and the project's own row startup_conducts (final voltage across R over UT ln 8 between
+       1.15 and 1.7); pytest case of a reference stuck at zero current

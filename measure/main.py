@@ -51,9 +51,12 @@ def measure():
 
         # each pixel is read over the last quarter of its window, short of the select edge that ends it,
         # because the next select's edge couples a spike into the bus at that instant
-        for start, stop in windows:
+        # a dark pixel beside the edge may read zero, so only the two pixels of the figure must be positive
+        current = column(table, "iout")
+        for pixel, (start, stop) in enumerate(windows):
             start, stop = stop - (stop - start) / 4, stop - (stop - start) / 50
-            current = positive_current(table, "iout", start=start, stop=stop)
+            if pixel in (EDGE_PIXEL, FAR_PIXEL):
+                positive_current(table, "iout", start=start, stop=stop)
             readings.append(window_mean(time, current, start, stop))
         excess = edge_excess_pct(readings[EDGE_PIXEL], readings[FAR_PIXEL])
 

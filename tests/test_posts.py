@@ -216,3 +216,27 @@ def test_negative_pixel_current_fails_the_post(post, tmp_path):
     process, _ = post("edge", folder)
     assert process.returncode != 0
     assert "ipix15" in process.stderr and "positive" in process.stderr
+
+
+def test_main_post_reads_a_dark_pixel_at_zero(post, tmp_path):
+    readings = list(cases.MAIN_NA)
+    readings[6] = 0.0
+    folder = tmp_path / "main"
+    folder.mkdir()
+    cases.write_main(folder, readings_na=readings)
+    process, figures = post("main", folder)
+    assert process.returncode == 0
+    assert values(figures, "ipix6_na")[0] == pytest.approx(0, abs=1e-6)
+    assert values(figures, "edge_excess_pct")[0] == pytest.approx(100 * (42 / 30 - 1), rel=1e-4)
+
+
+@pytest.mark.parametrize("pixel", [8, 15])
+def test_main_post_refuses_a_negative_figure_pixel(post, tmp_path, pixel):
+    readings = list(cases.MAIN_NA)
+    readings[pixel] = -readings[pixel]
+    folder = tmp_path / "main"
+    folder.mkdir()
+    cases.write_main(folder, readings_na=readings)
+    process, _ = post("main", folder)
+    assert process.returncode != 0
+    assert "must be positive" in process.stderr

@@ -21,8 +21,8 @@ the diode levels. The sink errors are now 3 to 6%, and the settled output is 0.1
 ## State transistor ratio
 
 A state transistor of 3u/1u against the 10u/1u input diode gave k = 0.36 instead of 0.30, because subthreshold
-current does not scale exactly with W at these widths. The width was trimmed to 2.55 um, which gives 0.31 at 30 nA
-(0.30 plus the I0 offset of the class-A loop).
+current does not scale exactly with W at these widths. The state transistor's width is trimmed against the onset
+ratio at tt (now 4.4u/2u against a 20u/2u input diode, onset ratio 2.59).
 
 ## Light read back from a current source
 
@@ -40,3 +40,38 @@ which changes the block's ports and waits for a review of that change. It is lis
 
 Each select edge couples a spike of about 1.5 uA into the bus for a few nanoseconds. The main bench's post reads each
 pixel over the last quarter of its window and stops 2% short of the window's end, which keeps the spike out.
+
+## Mismatch of the PH2 loop
+
+The first mismatch runs gave no tau_sigma_pct at all, and an output fixed pattern of 42 to 58%. The state current L
+ranged from 6 to 14 nA across the row at 30 nA, because the loop's shift and charge transistors were 1 um2 and the
+DC gain of the loop goes as the exponential of their threshold differences. Pixels whose sum then went negative
+clipped, and their two tau fits disagreed. The loop's PMOS are now 16 um2 or more, the a*H and k*L mirrors use
+2u/8u units, and I_s joins the sum, so a pixel whose sinks run a little high still reads. tau_sigma_pct is 3.4 to
+4.0% over five samples. The output pattern is still 27 to 50%, against the 5% stretch row.
+
+## NMOS at ff_hot
+
+At ff_hot the onset ratio was 8.9 and the 300 nA tau fits disagreed. A long NMOS carrying 1 nA at 85 C in the fast
+corner has VGS of 10 to 20 mV, so the cascoded shift sink in PH2, whose diodes were in deep triode, delivered twice its
+input and put L at the level of the input. The lower devices of both PH2 cascodes are now stacks of minimum-length
+segments, whose threshold is about 0.15 V higher, and the shift runs at four I0 units with a charge transistor a
+quarter of the shift's size. In isolated mirror runs the copy errors at ff_hot are now 4 to 11%, and every binding row holds at ff_hot.
+
+The PH1 clamp (an NMOS with its gate on vcg) leaked 4 nA into the summing node at ff_hot, where vcg and the node are
+both within 30 mV of vss. It is now minimum length.
+
+## Dark pixels on the bus
+
+At ss_cold the dim pixels beside the edge read zero, which is correct, since their sum is negative. The main bench's
+post refused any non-positive bus current as a sign slip. It now asks that only the two pixels of the figure be
+positive.
+
+## Bias block
+
+The kit's PMOS model is valid up to 10 um a finger, so every wide PMOS of the reference is built from 10u/1u fingers
+and ratios are set by finger count. The kit's n is 1.22 to 1.30 rather than 1.38, so R is 332 kohm (655 um of rppd)
+for 200 nA. W/L 40 for the reference unit gave an inversion coefficient of 0.03, so it is W/L 100 (0.015 at ff_hot).
+A static pull-up start-up would carry 0.7 uA at ff_hot even at minimum size, so the start-up is a 150 fF kick
+capacitor on the supply ramp with no standing current. The NMOS mirror of the reference is cascoded for the same
+drain-voltage reason as in the pixel.

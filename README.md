@@ -1,0 +1,99 @@
+# rosedge
+
+rosedge is an edge-enhancing retina row of sixteen pixels for the focal plane of a vision sensor, in IHP SG13G2 LV
+MOS at 1.2 V. Each pixel works in current mode with its signal transistors in weak inversion. It subtracts a spatial
+average of the light (a MOS diffusor) and a temporal low-pass of its own light (PH2) from its photocurrent, so its
+output overshoots at edges and at onsets.
+
+PH2 is a log-domain low-pass whose time constant is C n UT / I0. I0 is mirrored down from a subthreshold constant-gm
+reference, where I_ref = n UT ln 8 / R, so n and UT cancel and the time constant is M R C / ln 8. It rests on a kit
+rppd resistor, a cap_cmim and a mirror ratio, and it is the same at 3 nA and at 300 nA of light.
+
+## Block diagram
+
+```
+              vdd
+               |
+   pd ---> photo_mirror ---> out_ph1 -----------------------------> ph1_subtractor ---> readout ---> iout
+ (photodiode)   |                                                  (I_in - a H - k L + I_s)  (x5, sel)  or idump
+               +-----------> out_dif ---> diffusor ---- h_gate ------^   ^
+               |                       (to neighbours                    |
+               |                        on vsm, vh)                      |
+               +-----------> out_ph2 ---> ph2_lowpass -- l_gate ---------+
+                                              ^
+   cgm_bias (beta multiplier, K = 8, rppd) ---+-- vtau (I0), vstd (I_s), vcg (common-gate level)
+```
+
+The row holds pixels 0 to 6 and 10 to 15, the strip of pixels 7 to 9 and the bias block. With a = 0.5 and k = 0.3 the
+settled output in uniform light is 0.2 of the input plus I_s, and the first response to a light step is 0.5 of it.
+The selected pixel's current goes to the bus iout. Every other pixel's goes to its own dump pin, which a chip ties to
+vdd or a column-parallel readout can use.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.2 V analog supply and ground |
+| vddd | supply | select logic supply |
+| vsm, vh | in | diffusor gates, held at one value at every corner (0.25 V in the benches, lambda = 1.5 pixels when equal) |
+| pd0 to pd15 | in | photodiode cathodes |
+| sel0 to sel15 | in | one-hot pixel select, from the sequencer in rtl/scan_sequencer.sv |
+| iout | out | bus current of the selected pixel, into about 0.6 V |
+| idump0 to idump15 | out | each pixel's current while it is not selected |
+
+## Results
+
+All figures below come from one full run of `signoff run signoff/rosedge.toml` on this tree, on schematic netlists
+(no block is drawn yet, so nothing is extracted). Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C, slow passives),
+ff_hot (1.32 V, 85 C, fast passives). The mismatch row is five fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| PH2 time constant at 30 nA | 17 to 23 us | 20.19 us | | | met on the schematic |
+| Least time constant, 3 to 300 nA | 12 us or more | 20.04 us | 24.53 us | 15.31 us | met on the schematic |
+| Largest time constant, 3 to 300 nA | 30 us or less | 20.53 us | 25.05 us | 15.98 us | met on the schematic |
+| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.024 | 1.021 | 1.044 | met on the schematic |
+| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.59 | 2.93 | 2.45 | met on the schematic |
+| Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 61.5% | 77.1% | 36.9% | met on the schematic |
+| Edge excess, scanned through the sequencer and bus | 20% or more | 64.1% | 77.6% | 39.2% | met on the schematic |
+| Time-constant sigma across sixteen pixels | 8% or less | 3.4 to 4.0% | | | met on the schematic |
+| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 27 to 50% | | | missed, listed in signoff/pending |
+| Supply power at 30 nA, whole row | 15 uW or less | 4.97 uW | | | met on the schematic |
+| Bias settling after a 1 us and a 1 ms ramp | 100 us or less | 3.7 us | 3.9 us | 3.0 us | met on the schematic |
+| Bias loop gain | 0.7 or less | 0.319 | 0.321 | 0.287 | met on the schematic |
+| Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 86 us | 113 us | 6.7 us | missed, listed in signoff/pending |
+
+The model's agreement with the extracted strip, the sequencer's own bench and its OpenROAD flow are not built yet.
+The specification takes its binding rows with the extracted strip in place, so every figure above still has to be
+repeated once the strip is drawn. signoff/pending lists these and every other open item with its reason.
+
+## Use
+
+```
+make sim      # every bench of the row once at typical, the main bench with the sequencer in d_cosim
+make check    # pytest of the measurement code, then signoff run on signoff/rosedge.toml
+```
+
+`make corners` runs every bench at the three corners and `make mc` the mismatch bench with five samples. `make rtl`
+builds the sequencer for d_cosim, and `make rtl-check` synthesises it in Yosys and fails on a latch. The targets
+`layout`, `pex`, `model`, `spacetime`, `scan`, `flow` and `datasheet` are not built yet and fail with a pointer to
+signoff/pending.
+
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy and
+pytest, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. `signoff run` judges every
+figure against the specification's limits, and only its last line SIGNOFF PASS means signed off. While items stay on
+signoff/pending it ends with SIGNOFF OPEN. `.ci/run` installs what it can and runs `make check`.
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| cells/ | the six blocks, one hand-written SPICE subcircuit each, and the pixel, strip, row and row_schematic instance lists |
+| benches/ | ngspice decks, one for each bench, with the photodiode model and the scan driver |
+| measure/ | measurement code used by the benches' post scripts (exponential fit, onset ratio, edge excess, power) |
+| rtl/ | the pixel-select sequencer and its d_cosim wrapper |
+| tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design notes |
+
+## CI
+
+CI runs `.ci/run` on a fresh clone. The wall time of the whole run is recorded here after each change of the benches.
