@@ -108,3 +108,13 @@ def edge_time(t, light):
     i = crossings[0]
     fraction = (middle - light[i]) / (light[i + 1] - light[i])
     return float(t[i] + fraction * (t[i + 1] - t[i]))
+
+
+def stepped_pixels(table, pixels, before=0.0):
+    """Time, the light edge and each pixel's current from a stepped-light record, checked from edge - before on."""
+    from .waveform import column, positive_current
+
+    time = column(table, "time")
+    edge = edge_time(time, column(table, "light"))
+    currents = {pixel: positive_current(table, f"ipix{pixel}", start=edge - before) for pixel in pixels}
+    return time, edge, currents

@@ -2,10 +2,9 @@
 
 import numpy as np
 
-from .fit import edge_time, time_constant
+from .fit import stepped_pixels, time_constant
 from .metrics import BASELINE_WINDOW, sigma_pct, window_mean
 from .report import reading, run
-from .waveform import column, positive_current
 
 PIXELS = range(16)
 
@@ -14,10 +13,8 @@ def measure():
     taus = []
     outputs = []
     with reading("mismatch.dat") as table:
-        time = column(table, "time")
-        edge = edge_time(time, column(table, "light"))
-        for pixel in PIXELS:
-            current = positive_current(table, f"ipix{pixel}", start=edge - BASELINE_WINDOW)
+        time, edge, currents = stepped_pixels(table, PIXELS, BASELINE_WINDOW)
+        for current in currents.values():
             taus.append(time_constant(time, current, edge))
             outputs.append(window_mean(time, current, edge - BASELINE_WINDOW, edge))
         output_sigma = sigma_pct(outputs)

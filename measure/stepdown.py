@@ -1,9 +1,8 @@
 """Post script of the stepdown bench: recovery after a 100 to 10 nA step."""
 
-from .fit import edge_time
+from .fit import stepped_pixels
 from .metrics import settle_time, settled
 from .report import reading, run, scaled
-from .waveform import column, positive_current
 
 PIXELS = (7, 8, 9)
 SETTLED_WINDOW = 10e-6
@@ -13,10 +12,8 @@ TOLERANCE = 0.10
 def measure():
     figures = []
     with reading("stepdown.dat") as table:
-        time = column(table, "time")
-        edge = edge_time(time, column(table, "light"))
-        for pixel in PIXELS:
-            current = positive_current(table, f"ipix{pixel}", start=edge)
+        time, edge, currents = stepped_pixels(table, PIXELS)
+        for current in currents.values():
             target = settled(time, current, SETTLED_WINDOW)
             recovery = settle_time(time, current, target, TOLERANCE, edge)
             figures.append(("recovery_us", scaled(recovery, 1e6)))

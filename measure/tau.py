@@ -1,9 +1,8 @@
 """Post script of the tau bench: PH2 time constant over the light levels."""
 
-from .fit import edge_time, time_constant
+from .fit import stepped_pixels, time_constant
 from .metrics import worst_ratio
 from .report import reading, run, scaled
-from .waveform import column, positive_current
 
 LEVELS = ("3n", "10n", "30n", "100n", "300n")
 PIXELS = (7, 8, 9)
@@ -14,10 +13,8 @@ def measure():
     taus = []
     for level in LEVELS:
         with reading(f"tau_{level}.dat") as table:
-            time = column(table, "time")
-            edge = edge_time(time, column(table, "light"))
-            for pixel in PIXELS:
-                current = positive_current(table, f"ipix{pixel}", start=edge)
+            time, edge, currents = stepped_pixels(table, PIXELS)
+            for current in currents.values():
                 tau = time_constant(time, current, edge)
                 taus.append(tau)
                 figures.append((f"tau_{level}_us", scaled(tau, 1e6)))
