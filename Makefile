@@ -8,7 +8,7 @@ CORNERS := tt ss_cold ff_hot
 
 include mk/rtl.mk
 
-.PHONY: all sim corners mc check test signoff clean
+.PHONY: all sim corners crossings mc check test signoff clean
 .PHONY: layout pex model spacetime scan flow datasheet
 
 all: rtl
@@ -23,6 +23,18 @@ corners: rtl
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$corner-$$bench || exit 1; \
 	done; done
+
+# outside CI: the crossings of the ranges that the locked corners leave out. tau_typ is stated at tt alone and
+# reads as missed at every crossing, so the runs go on past a miss; read the other rows in the output
+CROSSING := build/cross/crossing.toml
+crossings: rtl
+	mkdir -p build/cross
+	cat $(CONFIG) benches/crossings.toml > $(CROSSING)
+	-$(SIGNOFF) sim $(CROSSING) tau onset edge startup --corner ss_fastpassives,ff_slowpassives --out build/cross/passives
+	-$(SIGNOFF) sim $(CONFIG) tau onset edge --corner ff_hot --at vdd=1.08 --at vddd=1.08 --out build/cross/ff-hot-low
+	-$(SIGNOFF) sim $(CONFIG) startup --corner ff_hot --at vdd=1.08 --out build/cross/ff-hot-low-startup
+	-$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ss_cold --at temp=85 --out build/cross/ss-hot
+	-$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ff_hot --at temp=-10 --out build/cross/ff-cold
 
 mc: rtl
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 5 --out build/mc

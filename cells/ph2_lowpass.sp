@@ -2,7 +2,7 @@
 .subckt ph2_lowpass in l_gate vtau vdd vss
 
 * input turned into a sink on the loop's diode
-* cascoded, because the NMOS output current rises by a third from 0.2 V to 0.8 V of drain
+* cascoded, because the NMOS output current rises by a third or more from 0.2 V to 0.8 V of drain
 * lower devices are stacks of minimum-length segments, so they stay above 4 UT at ff_hot
 xflipbd1 mid mid fb1 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xflipbd2 fb1 mid fb2 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -21,9 +21,9 @@ xflipto loop in fold vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.
 xinput loop loop vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 * level shift carries 4 I0
 xshift shift shift loop loop sg13_lv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* charge transistor, a quarter of the shift, pulls I0 * (I_in + 4 I0) / I_state out of the state node
+* charge transistor, a quarter of the shift, pulls I0 (I_in + 4 I0) / I_state, scaled by the sizes, out of the state node
 xcharge vss shift state state sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* state transistor is 0.3 of the input diode, so its current is k * L with k = 0.3
+* state transistor sets k = 0.3, its width trimmed on the onset ratio at tt
 xstate l_gate state vdd vdd sg13_lv_pmos w=4.4u l=2u as=1.5p ad=1.5p ps=9.48u pd=9.48u
 
 * I0 units on vtau: one discharges the state node, four feed the shift

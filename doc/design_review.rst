@@ -59,8 +59,8 @@ and corner as given.
      - On the 10 to 100 nA step the a*H term waits for the diffusor node, and the onset ratio came out at 3.3 to 4.4.
      - medium
      - The H path settles in a third of the input node's time or less at every corner.
-     - onset bench at every corner (2.45 to 2.93 in the full signoff run); the crossings are not run yet and are
-       listed in signoff/pending
+     - onset bench at every corner (2.45 to 2.93 in the full signoff run) and at the crossings of make crossings
+       (2.33 to 2.99)
    * - 8
      - On a 100 to 10 nA step the PH1 sum goes to about -23 nA. The node discharged and then needed 8 to 12 us to
        recharge before the bus moved.

@@ -72,7 +72,9 @@ make sim      # every bench of the row once at typical, the main bench with the 
 make check    # pytest of the measurement code, then signoff run on signoff/rosedge.toml
 ```
 
-`make corners` runs every bench at the three corners and `make mc` the mismatch bench with five samples. `make rtl`
+`make corners` runs every bench at the three corners, `make crossings` the shortest benches where the corners leave
+gaps (slow and hot, fast and cold, fast and hot at 1.08 V, passives against transistors), and `make mc` the mismatch
+bench with five samples. `make rtl`
 builds the sequencer for d_cosim, and `make rtl-check` synthesises it in Yosys and fails on a latch. The targets
 `layout`, `pex`, `model`, `spacetime`, `scan`, `flow` and `datasheet` are not built yet and fail with a pointer to
 signoff/pending.

@@ -75,3 +75,13 @@ for 200 nA. W/L 40 for the reference unit gave an inversion coefficient of 0.03,
 A static pull-up start-up would carry 0.7 uA at ff_hot even at minimum size, so the start-up is a 150 fF kick
 capacitor on the supply ramp with no standing current. The NMOS mirror of the reference is cascoded for the same
 drain-voltage reason as in the pixel.
+
+## Crossings
+
+`make crossings` runs the tau, onset, edge and startup benches outside CI where the locked corners leave gaps: slow
+transistors at 85 C, fast transistors at -10 C, fast and hot at 1.08 V, and slow transistors with fast passives and
+the reverse (two corners added to a scratch copy of the configuration). Every row that applies held in its run. The
+time constant ran from 15.4 us (fast and hot at 1.08 V) to 25.2 us (slow at 85 C), the onset ratio from 2.33 to 2.99,
+the edge excess from 36% to 78%, and the bias settled within 4.2 us. tau_typ is stated at tt alone and is not judged
+there. At 30 nA the time constant moved by 1.1% (slow) and 2.7% (fast) between -10 C and 85 C at the same process
+and passives, which is the point of the log-domain PH2.
