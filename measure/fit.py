@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import MeasureError
+from .waveform import column, positive_current
 
 TAU_LOW = 10e-9
 TAU_HIGH = 10e-3
@@ -112,8 +113,6 @@ def edge_time(t, light):
 
 def stepped_pixels(table, pixels, before=0.0):
     """Time, the light edge and each pixel's current from a stepped-light record, checked from edge - before on."""
-    from .waveform import column, positive_current
-
     time = column(table, "time")
     edge = edge_time(time, column(table, "light"))
     currents = {pixel: positive_current(table, f"ipix{pixel}", start=edge - before) for pixel in pixels}

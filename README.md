@@ -98,4 +98,4 @@ signoff/pending it ends with SIGNOFF OPEN. `.ci/run` installs what it can and ru
 
 ## CI
 
-CI runs `.ci/run` on a fresh clone. The last whole run on 8 cores took 151 s of wall time (2.5 minutes), pytest and the full signoff run together. The longest single simulation, the main bench, took about two minutes at each corner, against a budget of ten CPU minutes.
+CI runs `.ci/run` on a fresh clone. The last whole run on 8 cores took 182 s of wall time (about 3 minutes), pytest and the full signoff run together. The longest single simulation, the main bench, took about two minutes at each corner, against a budget of ten CPU minutes.
