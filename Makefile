@@ -25,16 +25,17 @@ corners: rtl
 	done; done
 
 # outside CI: the crossings of the ranges that the locked corners leave out. tau_typ is stated at tt alone and
-# reads as missed at every crossing, so the runs go on past a miss; read the other rows in the output
+# reads as missed at every crossing, so the runs go on past a miss (exit 1) but stop on a configuration
+# that can't be read (exit 2); read the other rows in the output
 CROSSING := build/cross/crossing.toml
 crossings: rtl
 	mkdir -p build/cross
 	cat $(CONFIG) benches/crossings.toml > $(CROSSING)
-	-$(SIGNOFF) sim $(CROSSING) tau onset edge startup --corner ss_fastpassives,ff_slowpassives --out build/cross/passives
-	-$(SIGNOFF) sim $(CONFIG) tau onset edge --corner ff_hot --at vdd=1.08 --at vddd=1.08 --out build/cross/ff-hot-low
-	-$(SIGNOFF) sim $(CONFIG) startup --corner ff_hot --at vdd=1.08 --out build/cross/ff-hot-low-startup
-	-$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ss_cold --at temp=85 --out build/cross/ss-hot
-	-$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ff_hot --at temp=-10 --out build/cross/ff-cold
+	$(SIGNOFF) sim $(CROSSING) tau onset edge startup --corner ss_fastpassives,ff_slowpassives --out build/cross/passives || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) tau onset edge --corner ff_hot --at vdd=1.08 --at vddd=1.08 --out build/cross/ff-hot-low || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) startup --corner ff_hot --at vdd=1.08 --out build/cross/ff-hot-low-startup || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ss_cold --at temp=85 --out build/cross/ss-hot || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ff_hot --at temp=-10 --out build/cross/ff-cold || [ $$? -eq 1 ]
 
 mc: rtl
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 5 --out build/mc

@@ -48,7 +48,7 @@ xtau11 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 xtau12 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtau13 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xtau14 vtau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* one mirror finger trimmed to 0.495u for I0 = 0.89 nA at tt, and its cascode
+* one mirror finger trimmed to 0.478u, and its cascode
 xtaucas vtau cascode tausink vss sg13_lv_nmos w=0.956u l=10u as=0.325p ad=0.325p ps=2.592u pd=2.592u
 xtausink tausink ngate vss vss sg13_lv_nmos w=0.478u l=10u as=0.163p ad=0.163p ps=1.636u pd=1.636u
 

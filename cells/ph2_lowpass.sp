@@ -16,7 +16,7 @@ xflipbo4 fo3 mid vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd
 xflipto loop in fold vss sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * translinear loop: loop -> shift -> state, all wells on sources
-* the loop's devices set the DC gain by their threshold mismatch, so each has 10 um2 or more
+* the loop's devices set the DC gain by their threshold mismatch, so each has 9 um2 or more
 * the input diode carries I_in + I0 up to 300 nA, W/L 10 keeps it weakly inverted
 xinput loop loop vdd vdd sg13_lv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 * level shift carries 4 I0
