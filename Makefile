@@ -3,23 +3,25 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/rosedge.toml
-BENCHES := tau onset edge stepdown mismatch power startup loop main
+CONFIGS := $(CONFIG) signoff/strip.toml
+BENCHES := tau onset edge stepdown readout mismatch power startup loop main
 CORNERS := tt ss_cold ff_hot
 
 include mk/rtl.mk
+include mk/layout.mk
 
 .PHONY: all sim corners crossings mc check test signoff clean
-.PHONY: layout pex model spacetime scan flow datasheet
+.PHONY: model spacetime scan flow datasheet
 
 all: rtl
 
 # every bench once at typical, the main bench with the sequencer last
-sim: rtl
+sim: rtl layout-gds
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out build/sim/$$bench || exit 1; \
 	done
 
-corners: rtl
+corners: rtl layout-gds
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$corner-$$bench || exit 1; \
 	done; done
@@ -28,7 +30,7 @@ corners: rtl
 # reads as missed at every crossing, so the runs go on past a miss (exit 1) but stop on a configuration
 # that can't be read (exit 2); read the other rows in the output
 CROSSING := build/cross/crossing.toml
-crossings: rtl
+crossings: rtl layout-gds
 	mkdir -p build/cross
 	cat $(CONFIG) benches/crossings.toml > $(CROSSING)
 	$(SIGNOFF) sim $(CROSSING) tau onset edge startup --corner ss_fastpassives,ff_slowpassives --out build/cross/passives || [ $$? -eq 1 ]
@@ -37,19 +39,21 @@ crossings: rtl
 	$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ss_cold --at temp=85 --out build/cross/ss-hot || [ $$? -eq 1 ]
 	$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ff_hot --at temp=-10 --out build/cross/ff-cold || [ $$? -eq 1 ]
 
-mc: rtl
+mc: rtl layout-gds
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 5 --out build/mc
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+# every configuration, the drawn strip's first: the row reads the strip's extracted netlist
+signoff: rtl layout-gds
+	$(SIGNOFF) run signoff/strip.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
 
 # not built yet: each stands in signoff/pending
-layout pex model spacetime scan flow datasheet:
+model spacetime scan flow datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -1,63 +1,53 @@
-Loop gain of the constant-gm bias at its operating point, between its PMOS and NMOS gate lines
+* loop: gain of the bias loop between its PMOS and NMOS gate lines, in the whole row at 30 nA uniform
+.include lit_row.sp
+.include supplies.sp
 
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include ../cells/cgm_bias.sp
-.include bias_load.sp
-.param vdd=1.2
-
-* bias with the row load
-vsupply vdd 0 {vdd}
-vblock vdd vddbias 0
-xbias vtau vstd vcg vddbias 0 cgm_bias
-xload vtau vstd vcg vdd 0 bias_load
+xlit vdd vddd 0 vsm vh iout
++ low low low low low low low low low low low low low low low low
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ lit_row left=30n right=30n step=1
 
 * one pixel unit on each PMOS line, drain at half the supply
 vprobetau probetau 0 {vdd/2}
-xprobetau probetau vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprobetau probetau xlit.xrow.vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vprobestd probestd 0 {vdd/2}
-xprobestd probestd vstd vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xprobestd probestd xlit.xrow.vstd vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Test currents into the two gate lines, reached by their flattened names. The cell has no
 * wire a bench can break, so we take the 2 x 2 impedance matrix of the two lines from two AC
 * runs and form T = Zpn Znp / (Zpp Znn), the gain around the loop through both lines. Side paths
 * that return to the same line (the cascode gate, output conductances) count as line loading,
 * which makes T read a few percent below a cut at the gates of the degenerated pair.
-iprobep 0 xbias.pgate dc 0 ac 1
-iproben 0 xbias.ngate dc 0 ac 0
+iprobep 0 xlit.xrow.xbias.pgate dc 0 ac 1
+iproben 0 xlit.xrow.xbias.ngate dc 0 ac 0
 
 btemperature temperature 0 v=temper
 
 .control
-set num_threads=1
-
 * operating point
 op
 let ut = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
-let n_ref = (v(vdd) - v(xbias.degen)) / (ut * ln(8))
+let n_ref = (v(vdd) - v(xlit.xrow.xbias.degen)) / (ut * ln(8))
 let i0_na = i(vprobetau) * 1e9
 let is_na = i(vprobestd) * 1e9
-let vcg_mv = v(vcg) * 1e3
-let bias_supply_na = i(vblock) * 1e9
+let vcg_mv = v(xlit.xrow.vcg) * 1e3
 print n_ref
 print i0_na
 print is_na
 print vcg_mv
-print bias_supply_na
 
 * test current into the PMOS gate line
 ac dec 10 0.1 100meg
-let zpp = v(xbias.pgate)
-let znp = v(xbias.ngate)
+let zpp = v(xlit.xrow.xbias.pgate)
+let znp = v(xlit.xrow.xbias.ngate)
 set pline = $curplot
 
 * test current into the NMOS gate line
 alter @iprobep[acmag] = 0
 alter @iproben[acmag] = 1
 ac dec 10 0.1 100meg
-let zpn = v(xbias.pgate)
-let znn = v(xbias.ngate)
+let zpn = v(xlit.xrow.xbias.pgate)
+let znn = v(xlit.xrow.xbias.ngate)
 let loop = zpn * {$pline}.znp / ({$pline}.zpp * znn)
 
 * The reference is a regenerative loop, closed-loop gain 1 / (1 - T), with T real and

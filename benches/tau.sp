@@ -25,7 +25,7 @@ foreach level 3n 10n 30n 100n 300n
   let ipix8 = -i(vdump8)
   let ipix9 = -i(vdump9)
   wrdata tau_{$level}.dat light ipix7 ipix8 ipix9
-  meas tran ph1_node_min_v min v(xlit.xrow.xstrip.xp8.ph1) from=1u to=170u
+  meas tran ph1_node_min_v min v(xlit.xrow.xp6.ph1) from=1u to=170u
 end
 .endc
 .end

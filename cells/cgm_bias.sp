@@ -1,5 +1,29 @@
 * Constant-gm bias of the row, a subthreshold PMOS beta multiplier with K = 8
 
+* self-cascode NMOS unit of the pixel's PH1 diode, for the vcg replica
+.subckt bias_unit drain gate vss
+* long top, W/L twice the stack's, so the inner node holds a few UT at ff_hot
+xtop drain gate inner vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* sixteen minimum-length segments in one active strip, contacted at the ends only
+xseg1 inner gate s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.2p ps=0 pd=1.88u
+xseg2 s1 gate s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg3 s2 gate s3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg4 s3 gate s4 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg5 s4 gate s5 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg6 s5 gate s6 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg7 s6 gate s7 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg8 s7 gate s8 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg9 s8 gate s9 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg10 s9 gate s10 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg11 s10 gate s11 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg12 s11 gate s12 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg13 s12 gate s13 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg14 s13 gate s14 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg15 s14 gate s15 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg16 s15 gate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.054p ps=1.88u pd=0
+.ends bias_unit
+
+
 .subckt cgm_bias vtau vstd vcg vdd vss
 
 * Reference pair. Every PMOS finger here is 10u by 1u, because wider fingers fall outside the
@@ -64,8 +88,9 @@ xstdsink stdsink ngate vss vss sg13_lv_nmos w=0.472u l=10u as=0.1605p ad=0.1605p
 
 * vcg. A quarter finger gives I_ref / 40, about 5 nA
 xcgsource vcg pgate vdd vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-* wide diode puts vcg near 50 mV, so the PH1 node sits just above the pixels' diode levels
-xcgdiode vcg vcg vss vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Replica of the pixel's PH1 diode at 5 nA. The PH1 node then sits one common-gate VSG above the
+* diode's level at 5 nA, and the PH1 diode itself below it by the difference of the two laws.
+xcgdiode vcg vcg vss bias_unit
 
 * Start-up. The kick capacitor lifts the sense node with the supply ramp, so xstart pulls the
 * PMOS gates down and pushes current into the NMOS cascode diode. Once the reference conducts,

@@ -1,13 +1,36 @@
 * ph1_subtractor: I_in - a*H - k*L at a held node, plus I_s
+
+* self-cascode NMOS unit of the sinks and the PH1 diode
+.subckt ph1_unit drain gate vss
+* long top, W/L twice the stack's, so the inner node holds a few UT at ff_hot
+xtop drain gate inner vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
+* sixteen minimum-length segments in one active strip, contacted at the ends only
+xseg1 inner gate s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.2p ps=0 pd=1.88u
+xseg2 s1 gate s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg3 s2 gate s3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg4 s3 gate s4 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg5 s4 gate s5 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg6 s5 gate s6 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg7 s6 gate s7 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg8 s7 gate s8 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg9 s8 gate s9 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg10 s9 gate s10 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg11 s10 gate s11 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg12 s11 gate s12 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg13 s12 gate s13 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg14 s13 gate s14 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg15 s14 gate s15 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
+xseg16 s15 gate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.054p ps=1.88u pd=0
+.ends ph1_unit
+
 .subckt ph1_subtractor in_src h_gate l_gate vstd vcg ph1_gate vdd vss
 
-* sinks on the summing node, a = 0.5 of the diffusor diode, k = 1 of the PH2 diode
-* 16 um2 each, because the output is only 0.2 of the input and every sink error counts five times
-xsinkh in_src h_gate vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsinkl in_src l_gate vss vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sinks on the summing node: a = 0.5 against the diffusor's two units, k from PH2's one unit
+xsinkh in_src h_gate vss ph1_unit
+xsinkl in_src l_gate vss ph1_unit
 
 * common gate holds the node one VSG above vcg and passes the positive sum
-xcg ph1_gate vcg in_src in_src sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcg ph1_gate vcg in_src in_src sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * clamp supplies the deficit when the sum turns negative, below vcg
 * minimum length, so it leaks nothing at ff_hot where vcg and the node are within 30 mV
@@ -16,6 +39,6 @@ xclamp vdd vcg in_src vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u p
 * I_s joins the sum, so a pixel whose sinks run a little high still reads
 xstd in_src vstd vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output diode, unit of the x5 readout mirror
-xout ph1_gate ph1_gate vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PH1 diode, unit of the x5 readout mirror
+xout ph1_gate ph1_gate vss ph1_unit
 .ends ph1_subtractor

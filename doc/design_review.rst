@@ -2,8 +2,10 @@ Design review of the row plan
 =============================
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand and with small
-numerical models. A second reading of the plan added case 10. Each finding is kept here with the fix we carried into the
-design and the test or run that covers it. Runs named here are the signoff configuration signoff/rosedge.toml, bench
+numerical models. A second reading of the plan added case 10. The first-cut row was then read as netlists, operating
+points and waveforms at tt, ss_cold and ff_hot, and the readout and drawn-strip additions to the plan were reviewed the
+same way (cases 11 to 20). Each finding is kept here with the fix we carried into the design and the test or run that
+covers it. Runs named here are the signoff configuration signoff/rosedge.toml, bench
 and corner as given.
 
 .. list-table::
@@ -84,3 +86,75 @@ and corner as given.
        between 1.15 and 1.7 UT ln 8 (the range of n), or settle_us is printed as failed and the row fails.
      - startup bench and the project's own row startup_conducts (final voltage across R over UT ln 8 between
        1.15 and 1.7); pytest case of a reference stuck at zero current
+   * - 11
+     - At ff_hot and 3 nA the PH1 NMOS diode (2u/1u) sat at 3.7 mV, in triode, while each of the five readout copies,
+       drain at 0.96 V, carried 23.5 nA. The readout gained 95 (9.5 at tt), and the dump current held an offset of
+       about 110 nA. The ratio rows passed because they divide it out.
+     - high
+     - Every NMOS diode and mirror device of the pixel is a self-cascode unit: sixteen 0.6u/0.13u segments under a
+       1.2u/1u top with the same gate. The PH1 diode is one unit and the readout five more, so diode and copies sit at
+       one inner-node voltage whatever the output voltage.
+     - readout bench on pixel 6 at every corner, the project's own row readout_gain (4.5 to 5.5 at 3, 30 and
+       300 nA)
+   * - 12
+     - At ff_hot and 3 nA the a*H sink carried 2.67 nA against 1.92 nA in one H diode, so a was 0.70.
+     - high
+     - The H diode is two units and the a*H sink one; the k*L diode and its sink are one unit each. The sinks' tops hold
+       their stacks at the diodes' inner-node level, so the summing node's voltage drops out.
+     - readout bench, the project's own rows weight_a (0.45 to 0.55) and weight_k (0.27 to 0.33)
+   * - 13
+     - The stepdown recovery read 6.7 us at ff_hot against 86 us at tt, only because the offset of case 11 kept the
+       output off zero.
+     - medium
+     - None beyond case 11. The figure is read again.
+     - stepdown bench (recovery_us, the project's own stretch row)
+   * - 14
+     - The start-up and loop benches loaded the bias with a stand-in pixel that no longer matched the real one.
+     - medium
+     - Both benches run the bias inside the whole row with its sixteen photodiodes, the start-up at 3 nA and at
+       300 nA for 1 us and 1 ms ramps. The stand-in is gone.
+     - startup bench (four records) and loop bench at every corner
+   * - 15
+     - The onset figure was set by a 0.5 us spike at the light edge while the H path waited for the diffusor node,
+       and extraction adds capacitance to that node.
+     - medium
+     - See case 19.
+     - onset bench prints spike_width_us and ph2_peak_ratio beside ph1_peak_ratio, on the row with the extracted strip
+   * - 16
+     - A self-cascode with minimum-length segments on top of a long device holds its inner node at 6.6 mV at ff_hot,
+       because the shorter device has the higher threshold in this kit.
+     - high
+     - The stack of minimum-length segments is the mirror device and the long device (W/L 1.2, twice the stack's) sits
+       on top, as in case 11.
+     - readout bench, the project's own row cascode_inner (least inner node of all fifteen units of the pixel, at
+       least 3.5 UT)
+   * - 17
+     - The sinks kept their drains on the summing node, about 0.1 V above their diodes, worth 4.5 to 11% on a and k
+       with one sign.
+     - high
+     - Cases 11 and 12. The same review found that PH2's input diode carried the shift current as well as I_in, so
+       k rose from 0.27 at 300 nA to 0.58 at 3 nA (1.03 at ff_hot). One I0 unit now returns the shift current to the
+       loop node, and the input diode and state transistor are ten and three identical 0.32u/8u and 0.3u/8u fingers.
+     - readout bench (weight_k at 3, 30 and 300 nA); onset bench at every corner
+   * - 18
+     - No NMOS length gives both a 0.15 V diode gate at 1.5 nA and ff_hot and an inversion coefficient of 0.3 at
+       150 nA and ss_cold.
+     - medium
+     - NMOS diodes and mirrors are stacks of minimum-length segments. The inversion-coefficient budget is kept for
+       PH2's loop, the diffusor and the reference pair only.
+     - readout bench, the project's own row diode_gate (least NMOS diode gate of the pixel at 3 nA, at least 4 UT)
+   * - 19
+     - Three 2u/8u devices put about 170 fF on h_gate, so the H path took about as long as the input node instead of a
+       third of it.
+     - medium
+     - The two H diode units and the a*H sink put 7.3 um2 of gate on h_gate. Every dummy in the drawn strip has its
+       gate, source and drain on its own rail.
+     - onset bench prints the 63% settling times of h_gate and of the photodiode node on a 20% step at 3 nA, and the
+       H path's own delay over the input node's (hpath_delay_ratio)
+   * - 20
+     - A readout bench on pixels 7 to 9 can't probe device currents on the extracted strip, whose devices are
+       renumbered.
+     - medium
+     - The readout bench reads pixel 6, a schematic pixel beside the strip. The strip labels its PH1 and NMOS diode
+       gates in its top cell.
+     - readout bench; strip benches under the layout fault

@@ -1,4 +1,4 @@
-"""Post script of the startup bench: the bias reference after a fast and a slow supply ramp."""
+"""Post script of the startup bench: the bias reference in the row after fast and slow supply ramps."""
 
 import math
 import os
@@ -10,7 +10,7 @@ from .metrics import settle_time, window_mean
 from .report import reading, run, scaled
 from .waveform import column
 
-RAMPS = ("startup_fast.dat", "startup_slow.dat")
+RECORDS = ("startup_fast_3n.dat", "startup_fast_300n.dat", "startup_slow_3n.dat", "startup_slow_300n.dat")
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 SLOPE_LOW = 1.15
@@ -48,7 +48,7 @@ def ramp_end(time, vdd):
 def measure():
     ut_ln8 = thermal_voltage() * math.log(8)
     figures = []
-    for name in RAMPS:
+    for name in RECORDS:
         with reading(name) as table:
             time = column(table, "time")
             iref = column(table, "iref")
@@ -63,7 +63,13 @@ def measure():
                 if current <= 0:
                     raise MeasureError(f"iref is {current:.4g} A while vr shows a conducting reference "
                                        f"(sign slip in the deck?)")
-                settle = scaled(settle_time(time, iref, current, TOLERANCE, end), 1e6)
+                settle = settle_time(time, iref, current, TOLERANCE, end)
+
+                # The records end soon after the ramp, so settling later than halfway through the rest
+                # of the record gives no value, because the final value may still be moving.
+                if settle is not None and settle > 0.5 * (time[-1] - end):
+                    settle = None
+                settle = scaled(settle, 1e6)
         figures += [("settle_us", settle), ("iref_na", current * 1e9), ("vr_over_ut_ln8", slope)]
     return figures
 

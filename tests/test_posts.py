@@ -61,6 +61,20 @@ def test_tau_post(post):
     assert values(figures, "tau_ratio") == pytest.approx([max(taus) / min(taus)], rel=0.005)
 
 
+def test_strip_tau_post(post):
+    _, figures = post("strip_tau", CASES / "strip_tau")
+    assert values(figures, "tau_us") == pytest.approx(list(cases.STRIP_TAU_US.values()), rel=0.005)
+
+
+def test_strip_tau_post_with_a_flat_pixel(post, tmp_path):
+    folder = copy_case("strip_tau", tmp_path)
+    path = folder / "strip_tau.dat"
+    rewrite(path, ipix9=np.full_like(read_table(path)["ipix9"], 25e-9))
+    _, figures = post("strip_tau", folder)
+    assert values(figures, "tau_us")[:2] == pytest.approx([19.4, 20.0], rel=0.005)
+    assert values(figures, "tau_us")[2] is None
+
+
 def test_tau_post_either_order(post, tmp_path):
     results = []
     for order in (1, -1):
@@ -156,10 +170,10 @@ def test_main_post_refuses_bad_selects(post, tmp_path, slots, words):
 
 def test_startup_post(post):
     _, figures = post("startup", CASES / "startup")
-    assert values(figures, "settle_us") == pytest.approx(
-        [5 * np.log(50), 10 * np.log(cases.STARTUP_SLOW_LAG / 0.02)], rel=0.005)
-    assert values(figures, "iref_na") == pytest.approx([1000, 1000], rel=1e-4)
-    assert values(figures, "vr_over_ut_ln8") == pytest.approx([1.35, 1.35], rel=1e-4)
+    expected = [cases.startup_settle_us(record, tau) for record, tau in cases.STARTUP_TAU.items()]
+    assert values(figures, "settle_us") == pytest.approx(expected, rel=0.005)
+    assert values(figures, "iref_na") == pytest.approx([1000] * 4, rel=1e-4)
+    assert values(figures, "vr_over_ut_ln8") == pytest.approx([1.35] * 4, rel=1e-4)
 
 
 def test_startup_post_stuck_reference(post, tmp_path):
@@ -167,14 +181,27 @@ def test_startup_post_stuck_reference(post, tmp_path):
     folder.mkdir()
     cases.write_startup(folder, iref=1e-15)
     _, figures = post("startup", folder)
-    assert values(figures, "settle_us") == [None, None]
-    assert values(figures, "vr_over_ut_ln8")[0] < 0.01
+    assert values(figures, "settle_us") == [None] * 4
+    assert max(values(figures, "vr_over_ut_ln8")) < 0.01
+
+
+def test_startup_post_refuses_late_settling(post, tmp_path):
+    # 200 us of record after the ramp, so a fast ramp settling after 100 us gives no value
+    taus = dict(cases.STARTUP_TAU, fast_300n=40e-6)
+    folder = tmp_path / "startup"
+    folder.mkdir()
+    cases.write_startup(folder, taus=taus)
+    _, figures = post("startup", folder)
+    assert cases.startup_settle_us("fast_300n", 40e-6) > 100
+    settles = values(figures, "settle_us")
+    assert settles[1] is None
+    assert settles[0] == pytest.approx(cases.startup_settle_us("fast_3n", cases.STARTUP_TAU["fast_3n"]), rel=0.005)
 
 
 def test_startup_post_temperature(post):
     # at 85 C the same vr reads as a slope factor of 1.13, outside the conducting range
     _, figures = post("startup", CASES / "startup", temp="85")
-    assert values(figures, "settle_us") == [None, None]
+    assert values(figures, "settle_us") == [None] * 4
     for temp in (None, "hot"):
         process, _ = post("startup", CASES / "startup", temp=temp)
         assert process.returncode != 0
@@ -193,7 +220,9 @@ FAULTS = {
 
 
 @pytest.mark.parametrize("fault", FAULTS)
-@pytest.mark.parametrize("bench, name", [("edge", "edge.dat"), ("tau", "tau_30n.dat"), ("main", "main.dat")])
+@pytest.mark.parametrize("bench, name", [("edge", "edge.dat"), ("tau", "tau_30n.dat"), ("main", "main.dat"),
+                                         ("startup", "startup_slow_300n.dat"),
+                                         ("strip_tau", "strip_tau.dat")])
 def test_unreadable_file_fails_the_post(post, tmp_path, fault, bench, name):
     folder = copy_case(bench, tmp_path)
     path = folder / name

@@ -21,6 +21,16 @@ TAU_PIXEL_SCALE = {7: 0.97, 8: 1.0, 9: 1.04}
 ONSET_RATIO = {7: 2.5, 8: 2.0, 9: 3.2}
 ONSET_PEAK_TIME = 50e-9
 
+# onset bench: spike width and PH2 peak ratio per pixel, and the nodes' time constants at 3 nA
+SPIKE_WIDTH = {7: 0.3e-6, 8: 0.5e-6, 9: 0.8e-6}
+SPIKE_START = 0.1e-6
+SPIKE_EDGE = 10e-9
+PH2_PEAK_RATIO = {7: 2.0, 8: 1.6, 9: 2.4}
+PH2_TAU = 10e-6
+PH2_PEAK_TIME = 2e-6
+HPATH_TAU = {"hgate": 0.6e-6, "pd": 1.8e-6}
+HPATH_VOLTS = {"hgate": (0.330, 6.6e-3), "pd": (1.010, -5.6e-3)}
+
 # stepdown bench: recovery pole per pixel, and a pixel that rings to the end of the record
 STEPDOWN_TAU = {7: 2e-6, 8: 3e-6, 9: 3e-6}
 STEPDOWN_RINGING = 9
@@ -48,13 +58,13 @@ MAIN_SLOT = 1e-6
 MAIN_HIGH = 0.95e-6
 MAIN_EDGE = 2e-9
 
-# startup bench: settling pole after the ramp, and the slope factor shown by vr
+# startup bench: settling pole after each ramp and light level, and the slope factor shown by vr
 STARTUP_IREF = 1e-6
 STARTUP_SLOPE = 1.35
 STARTUP_TEMP_C = 27.0
-STARTUP_FAST_TAU = 5e-6
-STARTUP_SLOW_TAU = 10e-6
-STARTUP_SLOW_LAG = 0.1
+STARTUP_RAMP = {"fast": 1e-6, "slow": 1e-3}
+STARTUP_LAG = {"fast": 1.0, "slow": 0.1}
+STARTUP_TAU = {"fast_3n": 5e-6, "fast_300n": 6e-6, "slow_3n": 10e-6, "slow_300n": 12e-6}
 
 
 def write_table(path, columns):
@@ -96,6 +106,17 @@ def write_tau(folder, tau_us=TAU_US):
         write_table(Path(folder) / f"tau_{level}.dat", columns)
 
 
+STRIP_TAU_US = {7: 19.4, 8: 20.0, 9: 21.1}
+
+
+def write_strip_tau(folder, tau_us=STRIP_TAU_US):
+    time = step_axis(EDGE + 180e-6, 400)
+    columns = {"time": time, "light": light_step(time, 30e-9, 36e-9)}
+    for pixel, tau in tau_us.items():
+        columns[f"ipix{pixel}"] = two_pole(time, 24e-9, 4.8e-9, tau * 1e-6)
+    write_table(Path(folder) / "strip_tau.dat", columns)
+
+
 def onset_wave(time, low, high, ratio, edge=EDGE):
     """Linear rise to ratio times the step in 50 ns, then a 10 us decay to the settled level."""
     x = time - edge
@@ -105,12 +126,45 @@ def onset_wave(time, low, high, ratio, edge=EDGE):
     return np.where(x < ONSET_PEAK_TIME, rise, decay)
 
 
-def write_onset(folder):
-    time = step_axis(EDGE + 200e-6, 300, extra=[EDGE + ONSET_PEAK_TIME])
+def spike_corners(width, edge=EDGE):
+    """Corners of a trapezoid spike whose width at half height is width."""
+    start = edge + SPIKE_START
+    return [start, start + SPIKE_EDGE, start + width, start + width + SPIKE_EDGE]
+
+
+def spike_wave(time, low, high, top, ph2, width, edge=EDGE):
+    """Linear rise in 50 ns onto a PH2 decay at ph2 times the step 2 us after the edge, with a
+    trapezoid spike on it whose flat top starts at top times the step."""
+    x = time - edge
+    change = high - low
+
+    def decay(after):
+        return 1 + (ph2 - 1) * np.exp(-(after - PH2_PEAK_TIME) / PH2_TAU)
+
+    shape = np.where(x < ONSET_PEAK_TIME, decay(ONSET_PEAK_TIME) * np.clip(x, 0, None) / ONSET_PEAK_TIME, decay(x))
+    corners = spike_corners(width, edge)
+    height = top - decay(corners[1] - edge)
+    spike = np.interp(time, corners, [0, 1, 1, 0])
+    return low + change * (shape + height * spike)
+
+
+def node_step(time, start, change, tau, edge=EDGE):
+    return start + change * -np.expm1(-np.clip(time - edge, 0, None) / tau)
+
+
+def write_onset(folder, widths=SPIKE_WIDTH):
+    corners = [corner for width in widths.values() for corner in spike_corners(width)]
+    time = step_axis(EDGE + 200e-6, 300, extra=[EDGE + ONSET_PEAK_TIME] + corners)
     columns = {"time": time, "light": light_step(time, 10e-9, 100e-9)}
     for pixel, ratio in ONSET_RATIO.items():
-        columns[f"ipix{pixel}"] = onset_wave(time, 10e-9, 60e-9, ratio)
+        columns[f"ipix{pixel}"] = spike_wave(time, 10e-9, 60e-9, ratio, PH2_PEAK_RATIO[pixel], widths[pixel])
     write_table(Path(folder) / "onset.dat", columns)
+
+    time = step_axis(EDGE + 20e-6, 200)
+    columns = {"time": time, "light": light_step(time, 3e-9, 3.6e-9)}
+    for node, tau in HPATH_TAU.items():
+        columns[node] = node_step(time, *HPATH_VOLTS[node], tau)
+    write_table(Path(folder) / "hpath.dat", columns)
 
 
 def write_stepdown(folder):
@@ -187,11 +241,17 @@ def startup_vr_volts(slope=STARTUP_SLOPE, celsius=STARTUP_TEMP_C):
     return slope * 1.380649e-23 * (celsius + 273.15) / 1.602176634e-19 * math.log(8)
 
 
-def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE):
-    """After the fast ramp iref rises from zero, and during the slow one it lags the supply by 10%."""
+def startup_settle_us(record, tau):
+    """Time from the end of the ramp into the 2% band, for a record written by write_startup."""
+    return tau * 1e6 * math.log(STARTUP_LAG[record.split("_")[0]] / 0.02)
+
+
+def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE, taus=STARTUP_TAU):
+    """After a fast ramp iref rises from zero, and during a slow one it lags the supply by 10%."""
     resistance = startup_vr_volts(slope) / STARTUP_IREF
-    for name, ramp, tau, lag in (("startup_fast.dat", 1e-6, STARTUP_FAST_TAU, 1.0),
-                                 ("startup_slow.dat", 1e-3, STARTUP_SLOW_TAU, STARTUP_SLOW_LAG)):
+    for record, tau in taus.items():
+        speed = record.split("_")[0]
+        ramp, lag = STARTUP_RAMP[speed], STARTUP_LAG[speed]
         ramp_start, ramp_end = 1e-6, 1e-6 + ramp
         reach = ramp_start + 0.99 * ramp
         time = np.unique(np.concatenate((np.linspace(0, reach, 40), [ramp_end],
@@ -200,11 +260,13 @@ def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE):
         climb = (1 - lag) * iref * np.clip((time - ramp_start) / (reach - ramp_start), 0, 1)
         tail = iref * (1 - lag * np.exp(-np.clip(time - reach, 0, None) / tau))
         current = np.where(time < reach, climb, tail)
-        write_table(Path(folder) / name, {"time": time, "vdd": vdd, "iref": current, "vr": current * resistance})
+        write_table(Path(folder) / f"startup_{record}.dat",
+                    {"time": time, "vdd": vdd, "iref": current, "vr": current * resistance})
 
 
 WRITERS = {"tau": write_tau, "onset": write_onset, "stepdown": write_stepdown, "edge": write_edge,
-           "mismatch": write_mismatch, "power": write_power, "main": write_main, "startup": write_startup}
+           "mismatch": write_mismatch, "power": write_power, "main": write_main, "startup": write_startup,
+           "strip_tau": write_strip_tau}
 
 
 def main():
