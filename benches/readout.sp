@@ -40,23 +40,19 @@ foreach level 3n 30n 300n
   let diode_gate_{$level}_mv = minimum(diode_gate_v) * 1e3
   let diode_gate_{$level}_ut = minimum(diode_gate_v) / ut
 
-  * inner nodes of every self-cascode unit of the pixel
-  let inner_v = vector(15)
+  * inner nodes of the pixel's self-cascode units; the five readout copies are alike, so one stands for all
+  let inner_v = vector(11)
   let inner_v[0] = v(xlit.xrow.xp6.xph1.xout.inner)
   let inner_v[1] = v(xlit.xrow.xp6.xread.xcopy1.inner)
-  let inner_v[2] = v(xlit.xrow.xp6.xread.xcopy2.inner)
-  let inner_v[3] = v(xlit.xrow.xp6.xread.xcopy3.inner)
-  let inner_v[4] = v(xlit.xrow.xp6.xread.xcopy4.inner)
-  let inner_v[5] = v(xlit.xrow.xp6.xread.xcopy5.inner)
-  let inner_v[6] = v(xlit.xrow.xp6.xph1.xsinkh.inner)
-  let inner_v[7] = v(xlit.xrow.xp6.xph1.xsinkl.inner)
-  let inner_v[8] = v(xlit.xrow.xp6.xdiff.xhdiode1.inner)
-  let inner_v[9] = v(xlit.xrow.xp6.xdiff.xhdiode2.inner)
-  let inner_v[10] = v(xlit.xrow.xp6.xph2.xlout.inner)
-  let inner_v[11] = v(xlit.xrow.xp6.xph2.xflipdiode.inner)
-  let inner_v[12] = v(xlit.xrow.xp6.xph2.xflipcopy.inner)
-  let inner_v[13] = v(xlit.xrow.xp6.xph2.xshiftdiode.inner)
-  let inner_v[14] = v(xlit.xrow.xp6.xph2.xshiftcopy.inner)
+  let inner_v[2] = v(xlit.xrow.xp6.xph1.xsinkh.inner)
+  let inner_v[3] = v(xlit.xrow.xp6.xph1.xsinkl.inner)
+  let inner_v[4] = v(xlit.xrow.xp6.xdiff.xhdiode1.inner)
+  let inner_v[5] = v(xlit.xrow.xp6.xdiff.xhdiode2.inner)
+  let inner_v[6] = v(xlit.xrow.xp6.xph2.xlout.inner)
+  let inner_v[7] = v(xlit.xrow.xp6.xph2.xflipdiode.inner)
+  let inner_v[8] = v(xlit.xrow.xp6.xph2.xflipcopy.inner)
+  let inner_v[9] = v(xlit.xrow.xp6.xph2.xshiftdiode.inner)
+  let inner_v[10] = v(xlit.xrow.xp6.xph2.xshiftcopy.inner)
   let inner_mv = minimum(inner_v) * 1e3
   let inner_ut = minimum(inner_v) / ut
   let ph1_inner_mv = inner_v[0] * 1e3

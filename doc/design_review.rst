@@ -126,7 +126,7 @@ and corner as given.
      - high
      - The stack of minimum-length segments is the mirror device and the long device (W/L 1.2, twice the stack's) sits
        on top, as in case 11.
-     - readout bench, the project's own row cascode_inner (least inner node of all fifteen units of the pixel, at
+     - readout bench, the project's own row cascode_inner (least inner node of the pixel's units, one readout copy for the five, at
        least 3.5 UT)
    * - 17
      - The sinks kept their drains on the summing node, about 0.1 V above their diodes, worth 4.5 to 11% on a and k

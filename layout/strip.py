@@ -22,7 +22,7 @@ LINK_W, LINK_L = 0.9, 0.8
 VERT_W, VERT_L = 1.0, 1.0
 CLAMP_W, SWITCH_W, INVN_W, INVP_W, SHORT_L = 0.3, 0.5, 0.3, 0.6, 0.13
 CAP_SIDE = 18.26
-LOOP_ROW = 3.4                       # left dummy of the 8u row, right of the vertical transistor
+LOOP_LEFT = 3.4                      # left dummy of the PH2 row, clear of the vertical transistor
 
 PITCH = 40.0
 PIXELS = (7, 8, 9)
@@ -99,7 +99,8 @@ class Pixel(Canvas):
 
     Wiring plan: device terminals on Metal1 with one Via1 each, and a vertical Metal2 stub from there to
     the net's horizontal Metal3 track in the nearest channel, one track a net. Metal4 risers join a net's
-    tracks in two channels. Supplies and gate lines are Metal3 tracks from edge to edge.
+    tracks in two channels. Supplies and gate lines are Metal3 tracks from edge to edge. h_gate has no
+    track: its group is tied on Metal1, and one Metal2 strap reaches the vertical transistor.
     """
 
     def __init__(self, layout, name):
@@ -435,10 +436,10 @@ def draw_pixel(layout):
 
     # PH2 input diode and state transistor share one row of 8u fingers, dummies at both ends
     pattern = "IISIIISIIISII"
-    fingers = [("vdd", LOOP_ROW, INPUT_W, 1)]
-    fingers += [(("loop", "loop", "vdd") if kind == "I" else ("lgate", "state", "vdd"), LOOP_ROW + 1.2 * (k + 1),
+    fingers = [("vdd", LOOP_LEFT, INPUT_W, 1)]
+    fingers += [(("loop", "loop", "vdd") if kind == "I" else ("lgate", "state", "vdd"), LOOP_LEFT + 1.2 * (k + 1),
                  INPUT_W if kind == "I" else STATE_W, 1) for k, kind in enumerate(pattern)]
-    fingers.append(("vdd", LOOP_ROW + 1.2 * len(pattern) + 1.6, INPUT_W, -1))
+    fingers.append(("vdd", LOOP_LEFT + 1.2 * len(pattern) + 1.6, INPUT_W, -1))
     for nets, x, width, side in fingers:
         pixel.device("pmos", x, LONG_ROW, width, LOOP_L, nets, rotate=3, pad=side, vias="dg")
         pixel.rect("m1", x + 0.07, LONG_ROW + LOOP_L + 0.45, x + width - 0.07, VDD_RAIL + 0.3)
@@ -454,6 +455,7 @@ def draw_pixel(layout):
     # diffusor links, dleft and dright on their outer sides
     pixel.device("pmos", 34.0, LONG_ROW, LINK_W, LINK_L, ("dnode", "vsm", "dleft"), pad=-1)
     pixel.device("pmos", 37.9, LONG_ROW, LINK_W, LINK_L, ("dright", "vsm", "dnode"), pad=-1)
+    pixel.rect("psd", 0.62, LONG_ROW - 0.3, 39.56, LONG_ROW + LOOP_L + 0.98)
 
     # The vertical transistor sits at the left end of the 8u row with its drain straight above the H
     # group's left gate spine. One Metal2 strap across C2 is then all of h_gate's wiring, which keeps the
@@ -466,14 +468,15 @@ def draw_pixel(layout):
     pixel.strap("hgate", spine_x, spine_y, vert["drain"][1])
     pixel.via(1, *vert["source"])
     pixel.stub("dnode", *vert["source"], UPPER_TRACKS["link_right"])
-    pixel.rect("psd", 0.62, LONG_ROW - 0.3, 39.56, LONG_ROW + LOOP_L + 0.98)
 
     # vdd rail and well tie along the top of the 8u row
     pixel.rect("m1", 0.3, VDD_RAIL - 0.1, 39.7, VDD_RAIL + 0.6)
     pixel.ntap(0.6, VDD_RAIL + 0.7, 38.8)
     pixel.rect("m1", 0.6, VDD_RAIL + 0.6, 39.4, VDD_RAIL + 1.0)
     pixel.rect("nwell", 0.49, LONG_ROW - 0.31, 39.69, VDD_RAIL + 1.72)
-    pixel.terminal("vdd", 19.2, VDD_RAIL + 0.25)
+    # The rail drops to its C2 track at the left edge, because the gap right of the PH2 row lies next to
+    # the state riser.
+    pixel.terminal("vdd", 0.5, VDD_RAIL + 0.25)
 
     # shift and charge transistors in wells of their own, each tied to the transistor's source
     for x, nets in ((1.0, ("shift", "shift", "loop")), (12.5, ("vss", "shift", "state"))):

@@ -9,6 +9,12 @@ PH2 is a log-domain low-pass whose time constant is C n UT / I0. I0 is mirrored 
 reference, where I_ref = n UT ln 8 / R, so n and UT cancel and the time constant is M R C / ln 8. It rests on a kit
 rppd resistor, a cap_cmim and a mirror ratio, and it is the same at 3 nA and at 300 nA of light.
 
+Every NMOS diode and mirror of the pixel is one self-cascode unit: a stack of sixteen minimum-length segments, which
+has the kit's short-channel threshold and so stays in weak-inversion saturation at 3 nA and 85 C, under a long top
+device that holds the stack's drain at the diode's level. The readout's gain of 5, a = 0.5 and the PH2 weight k are
+then mirror ratios that hold from 3 to 300 nA at every corner. Pixels 7 to 9 are drawn as one strip at a 40 um pitch,
+and every bench of the row runs with the strip's extracted netlist in place.
+
 ## Block diagram
 
 ```
@@ -69,32 +75,34 @@ repeated once the strip is drawn. signoff/pending lists these and every other op
 
 ```
 make sim      # every bench of the row once at typical, the main bench with the sequencer in d_cosim
-make check    # pytest of the measurement code, then signoff run on signoff/rosedge.toml
+make check    # pytest of the measurement code, then signoff run on signoff/strip.toml and signoff/rosedge.toml
 ```
 
 `make corners` runs every bench at the three corners, `make crossings` the shortest benches where the corners leave
 gaps (slow and hot, fast and cold, fast and hot at 1.08 V, passives against transistors), and `make mc` the mismatch
-bench with five samples. `make rtl`
-builds the sequencer for d_cosim, and `make rtl-check` synthesises it in Yosys and fails on a latch. The targets
-`layout`, `pex`, `model`, `spacetime`, `scan`, `flow` and `datasheet` are not built yet and fail with a pointer to
-signoff/pending.
+bench with five samples. `make rtl` builds the sequencer for d_cosim, and `make rtl-check` synthesises it in Yosys and
+fails on a latch. `make layout` draws the strip of pixels 7 to 9 (build/layout/strip.gds) and runs its DRC and LVS,
+`make pex` extracts it, and `make layout-picture` redraws doc/strip_layout.png from the GDS. The targets `model`,
+`spacetime`, `scan`, `flow` and `datasheet` are not built yet and fail with a pointer to signoff/pending.
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy and
-pytest, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. `signoff run` judges every
-figure against the specification's limits, and only its last line SIGNOFF PASS means signed off. While items stay on
-signoff/pending it ends with SIGNOFF OPEN. `.ci/run` installs what it can and runs `make check`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, KLayout with its Python
+module, Magic and netgen, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the
+project's sign-off tool. `signoff run` judges every figure against the specification's limits, and only its last line
+SIGNOFF PASS means signed off. While items stay on signoff/pending it ends with SIGNOFF OPEN. `.ci/run` installs what
+it can and runs `make check`.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| cells/ | the six blocks, one hand-written SPICE subcircuit each, and the pixel, strip, row and row_schematic instance lists |
+| cells/ | the six blocks, one hand-written SPICE file each with its self-cascode NMOS unit, and the pixel, strip, row and row_schematic instance lists |
+| layout/ | the klayout.db script that draws the strip, and the script that renders its picture |
 | benches/ | ngspice decks, one for each bench, with the photodiode model and the scan driver |
 | measure/ | measurement code used by the benches' post scripts (exponential fit, onset ratio, edge excess, power) |
 | rtl/ | the pixel-select sequencer and its d_cosim wrapper |
-| tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the row and of the drawn strip, their locked limits and the pending list |
+| doc/ | the design review table, the design notes and the strip's layout picture (made by `make layout-picture`) |
 
 ## CI
 

@@ -75,6 +75,70 @@ fallback, a 10 us transient, stopped with every PH2 state node near vdd and L ne
 for the state nodes to settle, for the cases where stepping still fails (the strip alone at ss_cold). Both settings
 are in the [spice] section of each configuration.
 
+## Stepdown recovery
+
+After the readout repair the stepdown recovery reads 96.7 us at tt, 120.4 us at ss_cold and 72.5 us at ff_hot (full
+signoff run). The 6.7 us read at ff_hot before was an artefact of the readout's standing offset, which kept the output
+off zero. The PH2 decay alone takes about 4.2 tau to come within 10%, 83 us at tt, and the rest is the summing node
+recharging. With vcg now at 0.28 to 0.47 V, the minimum-length clamp would need the node to fall to about vcg - 0.35 V
+before it conducts, and the self-cascode sinks stop the node before that. A clamp that holds the node near its working
+level without leaking at ff_hot needs a gate level of its own, which is a new port of the subtractor. The stretch row
+of our own (85 us) stays listed.
+
+## H path on the extracted strip
+
+The two H diode units and the a*H sink put 7.3 um2 of gate on h_gate, against 48 um2 before, and the onset record
+shows no spike at the light edge on the schematic or on the extracted strip. The H path's own delay, the 63% settling
+time of h_gate less that of the photodiode node, is 0.33 of the photodiode node's on the schematic at tt. On the
+extracted strip the first drawing put 20.6 fF of wiring on h_gate, from tracks in two channels and a riser, and the
+ratio rose to 0.45. The vertical transistor now sits above the H group and reaches its gates by one Metal2 strap,
+which leaves 7.7 fF on h_gate, most of it the group's own gate poly, and a ratio of 0.37 at tt. The budget of a third
+is missed by that much on the extracted strip and met on the schematic alone, while the onset figure is set by the
+PH2 overshoot (ph2_peak_ratio within 4% of ph1_peak_ratio, no spike). It is listed in signoff/pending.
+
+## Drawing the strip
+
+The strip is drawn by layout/strip.py from the kit's PCells and hand-drawn stacks. The traps met on the way:
+
+- The ntap1 PCell draws nBuLay, and rule NBL.e then wants 1 um to any N+ of another net. The well ties are drawn by
+  hand (active, contacts and Metal1 in the well), which Magic reads as well contacts.
+- signoff drops a dummy only when its gate, source and drain share one net, so a dummy stack with floating inner nodes
+  fails LVS. Each dummy column is one long-gate device tied to vss.
+- The wider active under a unit's top device broke Act.c and Gat.d. The active widens 0.07 um past the last segment
+  and the top gate starts 0.30 um above it.
+- A pair of single units can't be placed in common centroid. Each unit is drawn as two series halves of eight
+  segments, cut and contacted after the eighth and joined on metal, which keeps the schematic's topology.
+- Small Metal1 pads under Via1 missed M1.d (0.09 um2), and pads wider than a 0.2 um track broke M3.b at a 0.42 um
+  pitch. Pads are 0.31 um, and the tracks carry bare Via2 and Via3 cuts.
+- At L = 0.13 um the source, gate and drain vias fall within 0.26 um of each other. The gate's Via1 sits 0.9 um aside.
+- A poly gate pad over a well tie's N+ forms a transistor (pSD.j, Cnt.e), and wells on different nets need 1.8 um
+  between them (NW.b1). Gate pads keep off tie active, and the common gate's well keeps 1.8 um from the photo-input's.
+- Metal2 jumpers between channels met device stubs, so the risers run on Metal4.
+
+Extraction adds 26.5 fF of wiring to each PH2 state node, and tau rises by 4.2 to 4.8% against the schematic strip
+(19.86 against 19.01 us at tt, strip_tau bench). The design review expected 2 to 3%.
+
+## Start-up on the whole row
+
+The start-up bench now runs the bias inside the whole row with its photodiodes. On the 1 us ramp at ss_cold and
+300 nA, and on the 1 ms ramp at ss_cold with the extracted strip, ngspice stopped with 'timestep too small' at a
+photodiode junction as it turned to reverse bias. The supply ramps in twenty straight pieces, whose corners are
+breakpoints, and the 1 ms ramp runs with steps of at most 1 us. The bias's own supply current can't be read inside the
+row, so the loop bench no longer prints it; the power bench covers the whole row's supply.
+
+## Output fixed pattern
+
+The stretch row asks for an output fixed-pattern sigma of 5% at 30 nA. The pixel reads 31.6 to 39.2% over five
+samples (full signoff run). At 30 nA the output is 0.2 of the input, so every sink error counts five times. As one
+recorded attempt, every self-cascode unit was built with four times the gate area at the same W/L (32 segments of
+1.2u/0.13u under a 2.4u/1u top) in a copy of the cells, and the mismatch bench was run on the schematic with the same
+five seeds. The pattern fell to 16.4 to 23.5%, and tau_sigma read 2.8 to 4.9%. Splitting the variance between the
+two runs puts about 33% on the NMOS units at their present size and about 11% on everything else (the photo-input
+copies, the PH2 loop and the I_s units). Reaching 5% would take the NMOS units about 90 times their present area
+and the PMOS devices about 10 times theirs, roughly 3500 um2 of gate per pixel against a 40 um by 50 um pixel. The
+attempt was not carried into the design, since it doubles the unit rows and still misses by a factor of four. A
+trim, which the specification excludes for this row, or a larger pitch would be needed.
+
 ## Bus spike at select edges
 
 Each select edge couples a spike of about 1.5 uA into the bus for a few nanoseconds. The main bench's post reads each
