@@ -1,25 +1,13 @@
-import shutil
-
 import numpy as np
 import pytest
 
 import make_cases as cases
-from conftest import CASES
+from conftest import CASES, copy_case, refused, rewrite, values
 from measure import MeasureError
 from measure.metrics import onset_ratio, partial_settle_time, ph2_peak_ratio, spike_width
 from measure.waveform import read_table
 
 EDGE = cases.EDGE
-
-
-def values(figures, name):
-    return [value for key, value in figures if key == name]
-
-
-def rewrite(path, **changes):
-    table = dict(read_table(path))
-    table.update(changes)
-    cases.write_table(path, table)
 
 
 def onset_axis(width):
@@ -189,16 +177,6 @@ FAULTS = {
 @pytest.mark.parametrize("fault", FAULTS)
 @pytest.mark.parametrize("name", ["onset.dat", "hpath.dat"])
 def test_unreadable_record_fails_the_post(post, tmp_path, fault, name):
-    folder = tmp_path / "onset"
-    shutil.copytree(CASES / "onset", folder)
+    folder = copy_case("onset", tmp_path)
     path = folder / name
-    text = FAULTS[fault](path.read_text())
-    if text is None:
-        path.unlink()
-    else:
-        path.write_text(text)
-    process, _ = post("onset", folder)
-    assert process.returncode != 0
-    assert process.stdout == ""
-    assert len(process.stderr.strip().splitlines()) == 1
-    assert str(path) in process.stderr
+    refused(post, "onset", folder, path, FAULTS[fault](path.read_text()))

@@ -1,31 +1,13 @@
 import filecmp
-import shutil
 
 import numpy as np
 import pytest
 
 import make_cases as cases
-from conftest import CASES
+from conftest import CASES, copy_case, refused, rewrite, values
 from measure.waveform import read_table
 
 BENCHES = list(cases.WRITERS)
-
-
-def values(figures, name):
-    return [value for key, value in figures if key == name]
-
-
-def rewrite(path, **changes):
-    """Rewrite a table with some columns replaced."""
-    table = dict(read_table(path))
-    table.update(changes)
-    cases.write_table(path, table)
-
-
-def copy_case(bench, tmp_path):
-    folder = tmp_path / bench
-    shutil.copytree(CASES / bench, folder)
-    return folder
 
 
 # committed cases
@@ -226,16 +208,7 @@ FAULTS = {
 def test_unreadable_file_fails_the_post(post, tmp_path, fault, bench, name):
     folder = copy_case(bench, tmp_path)
     path = folder / name
-    text = FAULTS[fault](path.read_text())
-    if text is None:
-        path.unlink()
-    else:
-        path.write_text(text)
-    process, _ = post(bench, folder)
-    assert process.returncode != 0
-    assert process.stdout == ""
-    assert len(process.stderr.strip().splitlines()) == 1
-    assert str(path) in process.stderr
+    refused(post, bench, folder, path, FAULTS[fault](path.read_text()))
 
 
 def test_negative_pixel_current_fails_the_post(post, tmp_path):
