@@ -67,11 +67,12 @@ and corner as given.
      - On a 100 to 10 nA step the PH1 sum goes to about -23 nA. The node discharged and then needed 8 to 12 us to
        recharge before the bus moved.
      - medium
-     - The summing node is held near the NMOS diode levels, so when the sum turns negative it falls by only about
-       0.1 V before the sinks leave saturation, and it recharges in about a microsecond once the sum turns positive.
-       The NMOS clamp on vcg is minimum length so that it leaks nothing at ff_hot, where it rarely conducts. I_s joins
-       the sum, so the output rests near zero rather than at I_s while the sum is negative.
-     - stepdown bench (recovery_us, a stretch row of the project's own: 86 us at tt, 113 us at ss_cold and 6.7 us at ff_hot against 85 us in the full signoff run)
+     - The self-cascode sinks stop the summing node a few tenths of a volt down, where their tops leave saturation,
+       and it recharges from there once the sum turns positive. I_s joins the sum, so the output rests near zero
+       rather than at I_s while the sum is negative. The minimum-length NMOS clamp on vcg no longer conducts since vcg
+       was raised (case 11), which is listed in signoff/pending.
+     - stepdown bench (recovery_us, a stretch row of the project's own: 96.5 us at tt, 120.3 us at ss_cold and
+       72.4 us at ff_hot against 85 us in the full signoff run)
    * - 9
      - The plan said tying vh to vdd moves lambda by a factor of five over the supply range. It is about 35.
      - low
@@ -106,7 +107,8 @@ and corner as given.
      - The stepdown recovery read 6.7 us at ff_hot against 86 us at tt, only because the offset of case 11 kept the
        output off zero.
      - medium
-     - None beyond case 11. The figure is read again.
+     - None beyond case 11. Read again, it is 96.5 us at tt, 120.3 us at ss_cold and 72.4 us at ff_hot, the PH2
+       decay (about 4.2 tau) plus the summing node's recharge.
      - stepdown bench (recovery_us, the project's own stretch row)
    * - 14
      - The start-up and loop benches loaded the bias with a stand-in pixel that no longer matched the real one.

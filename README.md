@@ -47,29 +47,39 @@ vdd or a column-parallel readout can use.
 
 ## Results
 
-All figures below come from one full run of `signoff run signoff/rosedge.toml` on this tree, on schematic netlists
-(no block is drawn yet, so nothing is extracted). Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C, slow passives),
-ff_hot (1.32 V, 85 C, fast passives). The mismatch row is five fixed-seed samples at tt.
+All figures below come from one whole `signoff run` of signoff/rosedge.toml on this tree, in which every bench of the
+row reads the extracted netlist of the drawn strip (pixels 7 to 9), and from `signoff run signoff/strip.toml` for the
+strip alone. Power is read on row_schematic, sixteen schematic pixels, as the specification asks, and the readout
+bench reads pixel 6, a schematic pixel beside the strip, because device currents can't be probed on an extracted
+netlist. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C, slow passives), ff_hot (1.32 V, 85 C, fast passives).
+The mismatch rows are five fixed-seed samples at tt.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| PH2 time constant at 30 nA | 17 to 23 us | 20.19 us | | | met on the schematic |
-| Least time constant, 3 to 300 nA | 12 us or more | 20.04 us | 24.53 us | 15.31 us | met on the schematic |
-| Largest time constant, 3 to 300 nA | 30 us or less | 20.53 us | 25.05 us | 15.98 us | met on the schematic |
-| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.024 | 1.021 | 1.044 | met on the schematic |
-| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.59 | 2.93 | 2.45 | met on the schematic |
-| Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 61.5% | 77.1% | 36.9% | met on the schematic |
-| Edge excess, scanned through the sequencer and bus | 20% or more | 64.1% | 77.6% | 39.2% | met on the schematic |
-| Time-constant sigma across sixteen pixels | 8% or less | 3.4 to 4.0% | | | met on the schematic |
-| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 27 to 50% | | | missed, listed in signoff/pending |
-| Supply power at 30 nA, whole row | 15 uW or less | 4.97 uW | | | met on the schematic |
-| Bias settling after a 1 us and a 1 ms ramp | 100 us or less | 3.7 us | 3.9 us | 3.0 us | met on the schematic |
-| Bias loop gain | 0.7 or less | 0.319 | 0.321 | 0.287 | met on the schematic |
-| Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 86 us | 113 us | 6.7 us | missed, listed in signoff/pending |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| PH2 time constant at 30 nA | 17 to 23 us | 19.84 us | | | extracted strip | met |
+| Least time constant, 3 to 300 nA | 12 us or more | 19.23 us | 23.77 us | 14.82 us | extracted strip | met |
+| Largest time constant, 3 to 300 nA | 30 us or less | 20.02 us | 24.41 us | 15.62 us | extracted strip | met |
+| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.041 | 1.027 | 1.054 | extracted strip | met |
+| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.39 | 2.36 | 2.52 | extracted strip | met |
+| Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 62.9% | 63.9% | 64.0% | extracted strip | met |
+| Edge excess, scanned through the sequencer and bus | 20% or more | 64.3% | 64.0% | 65.1% | extracted strip | met |
+| Time-constant sigma across sixteen pixels | 8% or less | 2.4 to 5.0% | | | extracted strip | met |
+| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 29.9 to 39.3% | | | extracted strip | missed, listed in signoff/pending |
+| Supply power at 30 nA, whole row | 15 uW or less | 4.44 uW | | | schematic | met |
+| Bias settling after a 1 us and a 1 ms ramp, 3 and 300 nA | 100 us or less | 3.7 us | 3.9 us | 3.0 us | extracted strip | met |
+| Bias loop gain | 0.7 or less | 0.319 | 0.321 | 0.287 | extracted strip | met |
+| Readout gain, 3 to 300 nA (own row) | 4.5 to 5.5 | 5.005 to 5.010 | 4.999 to 5.003 | 5.013 to 5.035 | schematic pixel 6 | met |
+| a, 3 to 300 nA (own row) | 0.45 to 0.55 | 0.500 to 0.501 | 0.500 to 0.501 | 0.500 to 0.503 | schematic pixel 6 | met |
+| k, 3 to 300 nA (own row) | 0.27 to 0.33 | 0.284 to 0.286 | 0.276 to 0.280 | 0.294 to 0.321 | schematic pixel 6 | met |
+| Least NMOS diode gate at 3 nA (own row) | 4 UT or more | 11.9 UT | 18.2 UT | 6.1 UT | schematic pixel 6 | met |
+| Least self-cascode inner node (own row) | 3.5 UT or more | 8.5 UT | 9.9 UT | 5.7 UT | schematic pixel 6 | met |
+| Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 96.5 us | 120.3 us | 72.4 us | extracted strip | missed, listed in signoff/pending |
+| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.86 us | 24.33 us | 15.45 us | extracted strip | met |
 
-The model's agreement with the extracted strip, the sequencer's own bench and its OpenROAD flow are not built yet.
-The specification takes its binding rows with the extracted strip in place, so every figure above still has to be
-repeated once the strip is drawn. signoff/pending lists these and every other open item with its reason.
+The strip passes the kit's KLayout DRC with no error and matches its schematic in LVS. Its pixel is 40 um by 50 um,
+and extraction adds 26 fF of wiring to each PH2 state node, which puts the strip's time constant 4.2 to 4.8% above
+the schematic's. The model's agreement with the extracted strip, the sequencer's own bench and its OpenROAD flow, and
+the datasheet are not built yet. signoff/pending lists these and every other open item with its reason.
 
 ## Use
 

@@ -77,7 +77,7 @@ are in the [spice] section of each configuration.
 
 ## Stepdown recovery
 
-After the readout repair the stepdown recovery reads 96.7 us at tt, 120.4 us at ss_cold and 72.5 us at ff_hot (full
+After the readout repair the stepdown recovery reads 96.5 us at tt, 120.3 us at ss_cold and 72.4 us at ff_hot (full
 signoff run). The 6.7 us read at ff_hot before was an artefact of the readout's standing offset, which kept the output
 off zero. The PH2 decay alone takes about 4.2 tau to come within 10%, 83 us at tt, and the rest is the summing node
 recharging. With vcg now at 0.28 to 0.47 V, the minimum-length clamp would need the node to fall to about vcg - 0.35 V
@@ -128,7 +128,7 @@ row, so the loop bench no longer prints it; the power bench covers the whole row
 
 ## Output fixed pattern
 
-The stretch row asks for an output fixed-pattern sigma of 5% at 30 nA. The pixel reads 31.6 to 39.2% over five
+The stretch row asks for an output fixed-pattern sigma of 5% at 30 nA. The pixel reads 29.9 to 39.3% over five
 samples (full signoff run). At 30 nA the output is 0.2 of the input, so every sink error counts five times. As one
 recorded attempt, every self-cascode unit was built with four times the gate area at the same W/L (32 segments of
 1.2u/0.13u under a 2.4u/1u top) in a copy of the cells, and the mismatch bench was run on the schematic with the same
