@@ -118,6 +118,26 @@ The strip is drawn by layout/strip.py from the kit's PCells and hand-drawn stack
 Extraction adds 26.5 fF of wiring to each PH2 state node, and tau rises by 4.2 to 4.8% against the schematic strip
 (19.86 against 19.01 us at tt, strip_tau bench). The design review expected 2 to 3%.
 
+## Extracted strip against its schematic
+
+The same benches were run at tt with the strip's schematic (`signoff sim ... --schematic`, and for the onset bench
+a run before the strip's layout key was added, since its H-path probe names the extracted net) and with the
+extracted strip in the row (full signoff run).
+
+| Figure at tt | Schematic strip | Extracted strip |
+|---|---|---|
+| PH2 time constant at 30 nA | 19.01 us | 19.84 us |
+| Time constant over 3 to 300 nA | 18.33 to 19.23 us | 19.23 to 20.02 us |
+| PH1 peak over settled change | 2.34 | 2.39 |
+| PH2 peak over settled change | 2.29 | 2.31 |
+| Spike width at the light edge | none | none |
+| H path's own delay over the input node's | 0.33 | 0.37 |
+| Edge excess | 62.87% | 62.87% |
+
+The time constant moves by 4.4%, from the 26 fF of wiring on each state node. The onset ratio follows it up a little,
+because a slower PH2 leaves more of the step in the output while the H path settles, and the edge figure, which is a
+steady state, does not move.
+
 ## Start-up on the whole row
 
 The start-up bench now runs the bias inside the whole row with its photodiodes. On the 1 us ramp at ss_cold and
@@ -125,6 +145,12 @@ The start-up bench now runs the bias inside the whole row with its photodiodes. 
 photodiode junction as it turned to reverse bias. The supply ramps in twenty straight pieces, whose corners are
 breakpoints, and the 1 ms ramp runs with steps of at most 1 us. The bias's own supply current can't be read inside the
 row, so the loop bench no longer prints it; the power bench covers the whole row's supply.
+
+## Mismatch
+
+`make mc` runs the mismatch bench with the extracted strip in the row and five fixed seeds. The last run read a
+time-constant sigma of 2.4 to 5.0% across the sixteen pixels (limit 8%), time-constant means of 18.3 to 19.9 us, and
+an output fixed-pattern sigma of 29.9 to 39.3%, the same figures as the mismatch rows of the signoff run.
 
 ## Output fixed pattern
 
@@ -185,8 +211,11 @@ drain-voltage reason as in the pixel.
 
 `make crossings` runs the tau, onset, edge and startup benches outside CI where the locked corners leave gaps: slow
 transistors at 85 C, fast transistors at -10 C, fast and hot at 1.08 V, and slow transistors with fast passives and
-the reverse (two corners added to a scratch copy of the configuration). Every row that applies held in its run. The
-time constant ran from 15.4 us (fast and hot at 1.08 V) to 25.2 us (slow at 85 C), the onset ratio from 2.33 to 2.99,
-the edge excess from 36% to 78%, and the bias settled within 4.2 us. tau_typ is stated at tt alone and is not judged
-there. At 30 nA the time constant moved by 1.1% (slow) and 2.7% (fast) between -10 C and 85 C at the same process
-and passives, which is the point of the log-domain PH2.
+the reverse (two corners added to a scratch copy of the configuration). The last run was on the tree with the
+extracted strip in the row. The time constant ran from 14.97 us (fast and hot at 1.08 V) to 24.54 us (slow at 85 C)
+with a ratio of at most 1.057, the onset ratio from 2.35 to 2.53 with no spike, the edge excess from 61.7% to 65.8%,
+and the H path's own delay from 0.32 to 0.39 of the input node's. tau_typ is stated at tt alone and reads as missed
+there. The bias started and settled within 3.9 us at the passives crossings and at -10 C with fast transistors, and
+its reference ran at 1.21 to 1.31 UT ln 8. At fast and hot with 1.08 V and at slow with 85 C, ngspice stopped the 1 ms
+ramp record with 'timestep too small', as it does at the locked corners for some step limits, so start-up is not shown
+at those two crossings. That is listed in signoff/pending.
