@@ -47,12 +47,12 @@ vdd or a column-parallel readout can use.
 
 ## Results
 
-All figures below come from one whole `signoff run` of signoff/rosedge.toml on this tree, in which every bench of the
-row reads the extracted netlist of the drawn strip (pixels 7 to 9), and from `signoff run signoff/strip.toml` for the
-strip alone. Power is read on row_schematic, sixteen schematic pixels, as the specification asks, and the readout
-bench reads pixel 6, a schematic pixel beside the strip, because device currents can't be probed on an extracted
-netlist. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C, slow passives), ff_hot (1.32 V, 85 C, fast passives).
-The mismatch rows are five fixed-seed samples at tt.
+All figures below come from the last CI run (`.ci/run` on a clean clone). It made one whole `signoff run` of
+signoff/rosedge.toml, in which every bench of the row reads the extracted netlist of the drawn strip (pixels 7 to 9),
+and one of signoff/strip.toml for the strip alone. Power is read on row_schematic, sixteen schematic pixels, as the
+specification asks, and the readout bench reads pixel 6, a schematic pixel beside the strip, because device currents
+can't be probed on an extracted netlist. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C, slow passives), ff_hot
+(1.32 V, 85 C, fast passives). The mismatch rows are five fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
