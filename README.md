@@ -116,7 +116,7 @@ it can and runs `make check`.
 
 ## CI
 
-CI runs `.ci/run` on a fresh clone. The last whole run on 8 cores took 1294 s of wall time (about 22 minutes), pytest,
-the strip's DRC, LVS, extraction and bench, and both signoff runs with their planted faults, while `make crossings`
-shared the machine. The longest single simulation, the main bench, took 12 to 15 minutes of wall time at each corner
-on the loaded machine, against a budget of ten CPU minutes, which is listed in signoff/pending.
+CI runs `.ci/run` on a fresh clone. The last whole run on 8 cores took 1162 s of wall time (about 19 minutes), pytest,
+the strip's DRC, LVS, extraction and bench, and both signoff runs with their planted faults. The longest single
+simulation, the main bench, took about 13 minutes of wall time at each corner with the other benches running beside
+it, against a budget of ten CPU minutes, which is listed in signoff/pending.
