@@ -24,14 +24,20 @@ def settled(t, y, window):
     return window_mean(t, y, t[-1] - window, t[-1])
 
 
-def onset_ratio(t, y, edge, settle=20e-6):
-    """Peak change after the edge over the settled change (1 or more for an overshoot)."""
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
+def _step_change(t, y, edge, settle):
+    """Baseline before the edge and settled change after it."""
     baseline = window_mean(t, y, edge - BASELINE_WINDOW, edge)
     change = settled(t, y, settle) - baseline
     if change == 0 or abs(change) < 0.01 * abs(baseline):
         raise MeasureError("settled change is below 1% of the baseline")
+    return baseline, change
+
+
+def onset_ratio(t, y, edge, settle=20e-6):
+    """Peak change after the edge over the settled change (1 or more for an overshoot)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    baseline, change = _step_change(t, y, edge, settle)
     peak = np.max(np.sign(change) * (y[t >= edge] - baseline))
     return float(peak / abs(change))
 
@@ -104,15 +110,6 @@ SPIKE_LEAST = 0.05
 # settling of a node, as in an RC step
 SETTLED_FRACTION = 1 - np.exp(-1)
 SETTLED_SPREAD = 0.02
-
-
-def _step_change(t, y, edge, settle):
-    """Baseline before the edge and settled change after it, as onset_ratio takes them."""
-    baseline = window_mean(t, y, edge - BASELINE_WINDOW, edge)
-    change = settled(t, y, settle) - baseline
-    if change == 0 or abs(change) < 0.01 * abs(baseline):
-        raise MeasureError("settled change is below 1% of the baseline")
-    return baseline, change
 
 
 def _crossing(t, y, level, before, after):
