@@ -3,7 +3,6 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/rosedge.toml
-CONFIGS := $(CONFIG) signoff/strip.toml
 BENCHES := tau onset edge stepdown readout mismatch power startup loop main
 CORNERS := tt ss_cold ff_hot
 

@@ -48,13 +48,13 @@ btemperature temperature 0 v=temper
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd xlit.xrow.xbias.degen vreplica#branch temperature
 
-* fast ramps
+* fast ramps; reset drops the save list, so it follows each reset
 foreach level 3n 300n
   alterparam light=$level
   alterparam ramp=1u
   reset
+  save vdd xlit.xrow.xbias.degen vreplica#branch temperature
   tran 0.1u 61u 0 0.2u uic
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
@@ -71,6 +71,7 @@ foreach level 3n 300n
   alterparam light=$level
   alterparam ramp=1m
   reset
+  save vdd xlit.xrow.xbias.degen vreplica#branch temperature
   if $supply > 1.25
     tran 2u 1.06m 0 1.5u uic
   else
