@@ -4,17 +4,20 @@
 .include supplies.sp
 
 * control at vddd through 100 ohm, 200 ps edges
-vclk clksrc 0 pulse(0 {vddd} 10n 200p 200p 9.8n 20n)
+* The clock runs at 12.5 MHz with dwell 3, which selects each pixel for 320 ns as 50 MHz with dwell 15
+* would. It reaches only the sequencer model, and each of its edges costs the whole row a dozen
+* timesteps, so the frame at 50 MHz took 13 CPU minutes against 6 here.
+vclk clksrc 0 pulse(0 {vddd} 10n 200p 200p 39.8n 80n)
 rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 50n 0 50.2n {vddd})
 rrst rstsrc rst_n 100
 vrun runsrc 0 pwl(0 0 100n 0 100.2n {vddd})
 rrun runsrc run 100
 
-* one pixel every 16 clock cycles, 320 ns; the record ends before pixel 0 returns
+* one pixel every 4 clock cycles, 320 ns; the record ends before pixel 0 returns
 xscan clk rst_n run vddd 0
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
-+ scan_driver dwell=15
++ scan_driver dwell=3
 
 * dump pins on vdd, as on a chip
 xlit vdd vddd 0 vsm vh iout
@@ -25,7 +28,7 @@ xlit vdd vddd 0 vsm vh iout
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 5.2u
+tran 5n 5.28u
 let iout = -i(vtia)
 let vddd = v(vddd)
 let sel0 = v(sel0)

@@ -2,7 +2,7 @@
 
 * self-cascode NMOS unit of the pixel's PH1 diode, for the vcg replica
 .subckt bias_unit drain gate vss
-* long top, W/L twice the stack's, so the inner node holds a few UT at ff_hot
+* long top, four times the stack's W/L, so the inner node holds a few UT at ff_hot
 xtop drain gate inner vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 * sixteen minimum-length segments in one active strip, contacted at the ends only
 xseg1 inner gate s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.2p ps=0 pd=1.88u

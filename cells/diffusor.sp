@@ -1,26 +1,23 @@
 * diffusor: one node of the PMOS pseudo-conductance network
 
-* self-cascode NMOS unit of the H diode, the same as the a*H sink
+* Self-cascode NMOS unit of the H diode, the same as the a*H sink. It has fewer, narrower segments than
+* the pixel's other units, because their gate overlaps set most of h_gate's capacitance.
 .subckt diffusor_unit drain gate vss
-* long top, W/L twice the stack's, so the inner node holds a few UT at ff_hot
+* long top, four times the stack's W/L, so the inner node holds a few UT at ff_hot
 xtop drain gate inner vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-* sixteen minimum-length segments in one active strip, contacted at the ends only
-xseg1 inner gate s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.2p ps=0 pd=1.88u
-xseg2 s1 gate s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg3 s2 gate s3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg4 s3 gate s4 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg5 s4 gate s5 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg6 s5 gate s6 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg7 s6 gate s7 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg8 s7 gate s8 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg9 s8 gate s9 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg10 s9 gate s10 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg11 s10 gate s11 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg12 s11 gate s12 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg13 s12 gate s13 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg14 s13 gate s14 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg15 s14 gate s15 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg16 s15 gate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.054p ps=1.88u pd=0
+* twelve 0.45u segments, the W/L of the sixteen 0.6u ones with about half their gate overlap
+xseg1 inner gate s1 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.15p ps=0 pd=1.73u
+xseg2 s1 gate s2 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg3 s2 gate s3 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg4 s3 gate s4 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg5 s4 gate s5 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg6 s5 gate s6 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg7 s6 gate s7 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg8 s7 gate s8 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg9 s8 gate s9 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg10 s9 gate s10 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg11 s10 gate s11 vss sg13_lv_nmos w=0.45u l=0.13u as=0.0405p ad=0.0405p ps=0 pd=0
+xseg12 s11 gate vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.15p ad=0.0405p ps=1.73u pd=0
 .ends diffusor_unit
 
 .subckt diffusor inj left right vsm vh h_gate vdd vss

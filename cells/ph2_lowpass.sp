@@ -2,7 +2,7 @@
 
 * self-cascode NMOS unit of the mirrors and the k*L diode, the same as the sinks in PH1
 .subckt ph2_unit drain gate vss
-* long top, W/L twice the stack's, so the inner node holds a few UT at ff_hot
+* long top, four times the stack's W/L, so the inner node holds a few UT at ff_hot
 xtop drain gate inner vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 * sixteen minimum-length segments in one active strip, contacted at the ends only
 xseg1 inner gate s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.2p ps=0 pd=1.88u
@@ -31,9 +31,9 @@ xflipcopy loop in vss ph2_unit
 
 * translinear loop: loop -> shift -> state, all wells on sources
 * the loop's devices set the DC gain by their threshold mismatch, so each has 9 um2 or more
-* the input diode carries I_in alone, up to 360 nA; 0.6u/8u fingers shared with the state transistor,
-* ten here and three there, so k = 0.3 holds at every level. W/L 0.75 keeps the diode and the I0
-* units' drains four UT below vdd at 3 nA and ff_hot
+* the input diode carries I_in alone, up to 360 nA; 8u fingers of nearly the state transistor's width,
+* ten 0.32u here and three 0.3u there, so k = 0.3 holds at every level. W/L 0.4 keeps the diode and
+* the I0 units' drains four UT below vdd at 3 nA and ff_hot
 xinput loop loop vdd vdd sg13_lv_pmos w=3.2u l=8u ng=10 as=0.64p ad=0.64p ps=11.2u pd=11.2u
 * level shift carries I0, the same size as the charge transistor
 xshift shift shift loop loop sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -4,7 +4,7 @@
 * kit's short-channel threshold, so it stays in weak-inversion saturation at 3 nA and ff_hot,
 * and the long top holds the stack's drain at the diode's level whatever the output voltage.
 .subckt readout_unit drain gate vss
-* long top, W/L twice the stack's, so the inner node holds a few UT at ff_hot
+* long top, four times the stack's W/L, so the inner node holds a few UT at ff_hot
 xtop drain gate inner vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
 * sixteen minimum-length segments in one active strip, contacted at the ends only
 xseg1 inner gate s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.2p ps=0 pd=1.88u

@@ -4,7 +4,7 @@ Design review of the row plan
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand and with small
 numerical models. A second reading of the plan added case 10. The first-cut row was then read as netlists, operating
 points and waveforms at tt, ss_cold and ff_hot, and the readout and drawn-strip additions to the plan were reviewed the
-same way (cases 11 to 20). Each finding is kept here with the fix we carried into the design and the test or run that
+same way (cases 11 to 20). Cases 21 to 24 come from the review of the drawn strip in the row. Each finding is kept here with the fix we carried into the design and the test or run that
 covers it. Runs named here are the signoff configuration signoff/rosedge.toml, bench
 and corner as given.
 
@@ -126,7 +126,7 @@ and corner as given.
      - A self-cascode with minimum-length segments on top of a long device holds its inner node at 6.6 mV at ff_hot,
        because the shorter device has the higher threshold in this kit.
      - high
-     - The stack of minimum-length segments is the mirror device and the long device (W/L 1.2, twice the stack's) sits
+     - The stack of minimum-length segments is the mirror device and the long device (W/L 1.2, four times the stack's) sits
        on top, as in case 11.
      - readout bench, the project's own row cascode_inner (least inner node of the pixel's units, one readout copy for the five, at
        least 3.5 UT)
@@ -160,3 +160,32 @@ and corner as given.
      - The readout bench reads pixel 6, a schematic pixel beside the strip. The strip labels its PH1 and NMOS diode
        gates in its top cell.
      - readout bench; strip benches under the layout fault
+   * - 21
+     - On the extracted strip the H path's own delay was 0.37 of the photodiode node's settling time at tt, against a
+       third. In weak inversion the three units' gate overlaps, about 12 fF a unit, carry most of h_gate's
+       capacitance, not their gate area.
+     - medium
+     - The H diodes and the a*H sink are stacks of twelve 0.45u/0.13u segments under the 1.2u/1u top, with the W/L and
+       threshold of the other units and about 56% of their overlap. The ratio reads 0.290, 0.282 and 0.290 at tt,
+       ss_cold and ff_hot on the extracted strip.
+     - onset bench (hpath_delay_ratio) at every corner; readout bench (weight_a, diode_gate)
+   * - 22
+     - The main bench took 13 CPU minutes at tt against the budget of ten for one simulation. Each edge of the 50 MHz
+       clock is a breakpoint, and the whole row then restarts from a 20 ps timestep, about a dozen solutions an edge,
+       although the clock reaches only the sequencer model.
+     - medium
+     - The main bench clocks the sequencer at 12.5 MHz with dwell 3, so each pixel is selected for the same 320 ns,
+       and the frame takes 5.8 CPU minutes at tt. The sequencer's timing at 50 MHz is the flow's to show.
+     - main bench at every corner; CI wall time in the README
+   * - 24
+     - Since vcg was raised for the self-cascode PH1 diode, the summing-node clamp (gate on vcg) conducts only with the
+       node within about 0.1 V of vss. On the 100 to 10 nA step a one-pixel run lets the node fall from 0.63 V to
+       0.05 V at tt (0.02 V at ss_cold, 0.10 V at ff_hot), and the output rests near zero, not at I_s.
+     - low
+     - None. A clamp level of its own, a PMOS follower on vcg fed by an I_s unit, held the node at 0.14, 0.16 and
+       0.11 V in one-pixel runs and moved the stepdown recovery by under 0.1 us, with the PH2 decay setting the
+       figure. The clamp must stay off at the node's working level (0.35 V at 3 nA and ff_hot) and carry a deficit
+       of tens of nA, three decades of subthreshold current and about 0.28 V of gate at ff_hot, so no single-device
+       clamp holds the node much nearer its working level there. A 1u clamp held 0.15 to 0.21 V, but its leakage
+       added 0.5 nA to the output at 3 nA and ff_hot against a 0.3u one.
+     - stepdown bench (recovery_us, a stretch row of our own)

@@ -12,6 +12,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # sizes, um
 UNIT_STACK_W, UNIT_STACK_L, UNIT_SEGMENTS = 0.6, 0.13, 16
+H_STACK_W, H_SEGMENTS = 0.45, 12     # units on h_gate, fewer gate overlaps
 UNIT_TOP_W, UNIT_TOP_L = 1.2, 1.0
 PHOTO_W, PHOTO_L = 3.0, 1.5          # two fingers of each 6u/1.5u photo-input device
 INPUT_W, STATE_W, LOOP_L = 0.32, 0.3, 8.0
@@ -44,14 +45,14 @@ def nm(value):
     return int(round(value * 1000))
 
 
-def unit_levels():
+def unit_levels(segments=UNIT_SEGMENTS):
     """Offsets along a unit column from its source end: gate lines, the gap, the top device, the drain end."""
     step = UNIT_STACK_L + GATE_GAP
-    half = UNIT_SEGMENTS // 2
+    half = segments // 2
     lower_end = CONT_END + half * UNIT_STACK_L + (half - 1) * GATE_GAP
     upper_start = lower_end + MID_GAP
     lines = [(CONT_END + k * step, CONT_END + k * step + UNIT_STACK_L) for k in range(half)]
-    lines += [(upper_start + k * step, upper_start + k * step + UNIT_STACK_L) for k in range(UNIT_SEGMENTS - half)]
+    lines += [(upper_start + k * step, upper_start + k * step + UNIT_STACK_L) for k in range(segments - half)]
     stack_end = lines[-1][1]
     # the active widens 0.07 past the last segment, which leaves 0.23 of drain on each wing of the top gate
     top_low = stack_end + 0.30
@@ -172,38 +173,40 @@ class Pixel(Canvas):
         return points
 
     # NMOS self-cascode units, a column each under gate lines shared by the group
-    def unit_group(self, x, y, columns, gate, up=1, tied=False):
+    def unit_group(self, x, y, columns, gate, up=1, tied=False, stack=(UNIT_STACK_W, UNIT_SEGMENTS)):
         """Columns from x (left edge of the first stack); y is the source end and the columns grow up (1) or
         down (-1). A column is the drain net of a whole unit, or a pair (upper, lower) of half units cut in
         the gap after the eighth segment: upper is (drain, middle) for the half under the top device, lower
         the middle net of the half on the source strap, and either may be None. In a tied group the diode
         columns reach the nearest gate spine on Metal1, and the spine pads get no Via1 and no terminal; their
-        centres are kept in spines. Returns the group's extent.
+        centres are kept in spines. stack is the width and segment count of the group's stacks. Returns the
+        group's extent.
         """
         def at(offset):
             return y + up * offset
 
-        level = unit_levels()
-        wing = (UNIT_TOP_W - UNIT_STACK_W) / 2
+        stack_w, segments = stack
+        level = unit_levels(segments)
+        wing = (UNIT_TOP_W - stack_w) / 2
         pitch = UNIT_TOP_W + 0.3
         columns = [(x + k * pitch, spec) for k, spec in enumerate(columns)]
         left = columns[0][0] - wing - 0.07 - 0.30
-        right = columns[-1][0] + UNIT_STACK_W + wing + 0.07 + 0.30
+        right = columns[-1][0] + stack_w + wing + 0.07 + 0.30
         middle = level["lower_end"] + MID_GAP / 2
         spines = [left + 0.15, right - 0.15]
         middles = {}
 
         for column, spec in columns:
-            centre = column + UNIT_STACK_W / 2
+            centre = column + stack_w / 2
             upper, lower = ((spec, None), "vss") if isinstance(spec, str) else spec
             if lower:
                 top = level["widen"] if isinstance(spec, str) else level["lower_end"] + CONT_END
-                self.rect("activ", column, at(0), column + UNIT_STACK_W, at(top))
+                self.rect("activ", column, at(0), column + stack_w, at(top))
                 self.cont(centre, at(0.15))
             if upper:
                 bottom = 0 if isinstance(spec, str) else level["upper_start"] - CONT_END
-                self.rect("activ", column, at(bottom), column + UNIT_STACK_W, at(level["widen"]))
-                self.rect("activ", column - wing, at(level["widen"]), column + UNIT_STACK_W + wing, at(level["end"]))
+                self.rect("activ", column, at(bottom), column + stack_w, at(level["widen"]))
+                self.rect("activ", column - wing, at(level["widen"]), column + stack_w + wing, at(level["end"]))
                 for k in (-1, 0, 1):
                     self.cont(centre + k * 0.34, at(level["end"] - 0.15))
                 self.rect("m1", centre - 0.47, at(level["end"] - 0.28), centre + 0.47, at(level["end"] - 0.02))
@@ -231,11 +234,11 @@ class Pixel(Canvas):
         for net, points in middles.items():
             self.join(net, *sorted(points, key=lambda point: up * point[1], reverse=True))
 
-        dummies = [left - 0.36 - UNIT_STACK_W, right + 0.36]
+        dummies = [left - 0.36 - stack_w, right + 0.36]
         for dummy, outward in zip(dummies, (-1, 1)):
-            self.rect("activ", dummy, at(0), dummy + UNIT_STACK_W, at(level["end"]))
-            self.rect("poly", dummy - 0.18, at(CONT_END), dummy + UNIT_STACK_W + 0.18, at(level["end"] - CONT_END))
-            centre = dummy + UNIT_STACK_W / 2
+            self.rect("activ", dummy, at(0), dummy + stack_w, at(level["end"]))
+            self.rect("poly", dummy - 0.18, at(CONT_END), dummy + stack_w + 0.18, at(level["end"] - CONT_END))
+            centre = dummy + stack_w / 2
             self.cont(centre, at(0.15))
             self.cont(centre, at(level["end"] - 0.15))
             self.rect("m1", centre - 0.13, at(level["end"] - 0.28), centre + 0.13, at(level["end"] - 0.02))
@@ -246,15 +249,16 @@ class Pixel(Canvas):
             self.cont(tab, at(middle))
             self.rect("m1", tab, at(middle - 0.13), centre, at(middle + 0.13))
             self.square("m1", tab, at(middle), 0.30)
-        self.rect("m1", dummies[0], at(0.02), dummies[1] + UNIT_STACK_W, at(0.28))
-        return {"left": dummies[0] - 0.37, "right": dummies[1] + UNIT_STACK_W + 0.37}
+        self.rect("m1", dummies[0], at(0.02), dummies[1] + stack_w, at(0.28))
+        return {"left": dummies[0] - 0.37, "right": dummies[1] + stack_w + 0.37}
 
     def unit_row(self, left, y, groups, up=1, tied=()):
-        """Unit groups side by side from left, 0.3 apart, the groups whose gate is in tied drawn tied.
-        Returns the right edge of the row."""
-        margin = (UNIT_TOP_W - UNIT_STACK_W) / 2 + 0.07 + 0.30 + 0.36 + UNIT_STACK_W + 0.37
-        for columns, gate in groups:
-            left = self.unit_group(left + margin, y, columns, gate, up, gate in tied)["right"] + 0.3
+        """Unit groups side by side from left, 0.3 apart, the groups whose gate is in tied drawn tied. A group
+        is (columns, gate) or (columns, gate, stack). Returns the right edge of the row."""
+        for columns, gate, *stack in groups:
+            stack = stack[0] if stack else (UNIT_STACK_W, UNIT_SEGMENTS)
+            margin = (UNIT_TOP_W - stack[0]) / 2 + 0.07 + 0.30 + 0.36 + stack[0] + 0.37
+            left = self.unit_group(left + margin, y, columns, gate, up, gate in tied, stack)["right"] + 0.3
         return left - 0.3
 
     def join(self, net, upper, lower):
@@ -377,8 +381,9 @@ def draw_pixel(layout):
 
     readout = ["steer", "steer", (("pgate", "ph1_mid"), None), "steer", (None, "ph1_mid"), "steer", "steer"]
     lower_right = pixel.unit_row(0.2, LOWER_SOURCE, [(readout, "pgate"), (pair("lgate", "ph1", "lpath"), "lgate")])
-    # half a column to the right of the lower row, so the two rows' drain stubs interleave
-    upper_right = pixel.unit_row(0.95, UPPER_SOURCE, [(["hgate", "ph1", "hgate"], "hgate"),
+    # Half a column to the right of the lower row, so the two rows' drain stubs interleave. The H group's
+    # narrower stacks start 0.15 further right, which keeps its columns' centres and the groups beside it.
+    upper_right = pixel.unit_row(1.1, UPPER_SOURCE, [(["hgate", "ph1", "hgate"], "hgate", (H_STACK_W, H_SEGMENTS)),
                                                      (pair("ph2", "loop", "flip"), "ph2"),
                                                      (pair("nshift", "shift", "shift"), "nshift")],
                                  up=-1, tied={"hgate"})
