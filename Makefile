@@ -3,24 +3,25 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/rosedge.toml
-BENCHES := tau onset edge stepdown readout mismatch power startup loop main
+BENCHES := tau onset edge stepdown readout mismatch power startup loop model main
 CORNERS := tt ss_cold ff_hot
 
 include mk/rtl.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
 
 .PHONY: all sim corners crossings mc check test signoff clean
-.PHONY: model spacetime scan flow datasheet
 
 all: rtl
 
-# every bench once at typical, the main bench with the sequencer last
-sim: rtl layout-gds
-	@for bench in $(BENCHES); do \
+# every bench once at typical, the main bench with the sequencer last, then the sequencer's own bench
+sim: rtl layout-gds model
+	@for bench in $(BENCHES) scan; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --out build/sim/$$bench || exit 1; \
 	done
 
-corners: rtl layout-gds
+corners: rtl layout-gds model
 	@for corner in $(CORNERS); do for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --out build/corners/$$corner-$$bench || exit 1; \
 	done; done
@@ -45,15 +46,18 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, the drawn strip's first: the row reads the strip's extracted netlist
-signoff: rtl layout-gds
+signoff: rtl layout-gds model
 	$(SIGNOFF) run signoff/strip.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
 
-# not built yet: each stands in signoff/pending
-model spacetime scan flow datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# The datasheet is written from the last signoff runs in SIGNOFF_OUT, which RUN names.
+SIGNOFF_OUT ?= build/signoff
+RUN ?= the last signoff runs in this tree
+.PHONY: datasheet
+datasheet: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) tools/datasheet.py $(SIGNOFF_OUT) "$(RUN)"
 
 clean:
 	rm -rf build

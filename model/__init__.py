@@ -1,0 +1,1 @@
+"""Verilog-A pixel of the row, its parameters from block runs, and the records made with it."""

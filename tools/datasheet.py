@@ -1,0 +1,317 @@
+"""Write doc/datasheet.md and its plots from the last signoff runs and the space-time record.
+
+Usage: python tools/datasheet.py SIGNOFF_FOLDER RUN_LABEL
+
+SIGNOFF_FOLDER holds rosedge/ and strip/ as `signoff run` leaves them (report.json, spec/values.csv and each
+bench's run folders). RUN_LABEL names the run in the datasheet, for example the CI run and its commit.
+"""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DOC = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LEVELS = ("3n", "10n", "30n", "100n", "300n")
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+# Where each row is read. Every bench of the row runs the transistor row with the extracted strip as
+# pixels 7 to 9, except the ones listed here.
+SOURCES = {
+    "power": "schematic row",
+    "readout_gain": "schematic pixel 6", "weight_a": "schematic pixel 6", "weight_k": "schematic pixel 6",
+    "diode_gate": "schematic pixel 6", "cascode_inner": "schematic pixel 6",
+    "model_agreement": "model against the extracted strip",
+    "strip_tau": "extracted strip alone",
+}
+SCAN_SOURCE = "RTL in Icarus"
+FLOW_SOURCE = "sequencer through the stock flow"
+
+
+def printed(path):
+    """Every 'name = number' line of a log, in order, as (name, value)."""
+    values = []
+    for line in Path(path).read_text().splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values.append((match[1], float(match[2])))
+            except ValueError:
+                pass
+    return values
+
+
+def spec_rows(path):
+    return {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+
+
+def values(folder):
+    table = {}
+    with open(folder / "spec" / "values.csv", newline="") as stream:
+        for entry in csv.DictReader(stream):
+            corner = entry["where"].split()[0]
+            table.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+    return table
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    return f"at least {low:g}{unit}" if low is not None else f"at most {high:g}{unit}"
+
+
+def holds(row, numbers):
+    return all((row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+               for value in numbers)
+
+
+def span(numbers):
+    low, high = min(numbers), max(numbers)
+    return f"{low:.4g}" if np.isclose(low, high, rtol=1e-4) else f"{low:.4g} to {high:.4g}"
+
+
+def source_of(name):
+    if name.startswith("scan_"):
+        return SCAN_SOURCE
+    if name.startswith("flow_"):
+        return FLOW_SOURCE
+    return SOURCES.get(name, "row, extracted strip")
+
+
+def results_table(rows, table):
+    lines = ["| Figure | Limit | tt | ss_cold | ff_hot | Read on | Status |", "|---|---|---|---|---|---|---|"]
+    for name, row in rows.items():
+        found = table.get(name, {})
+        if not found:
+            continue
+        cells = [span(found[corner]) if corner in found else "" for corner in CORNERS]
+        numbers = [value for corner_values in found.values() for value in corner_values]
+        status = "met" if holds(row, numbers) else "missed"
+        if row.get("stretch"):
+            status += " (stretch)"
+        about = row.get("about", name).replace("|", "/")
+        lines.append(f"| {about} | {limit_text(row)} | " + " | ".join(cells) + f" | {source_of(name)} | {status} |")
+    return "\n".join(lines)
+
+
+def bench_figures(folder, bench, corner, log="post.log"):
+    path = folder / "spec" / bench / corner / log
+    return printed(path) if path.exists() else []
+
+
+def finish(figure, axes, title, path):
+    axes.set_title(title, fontsize=8)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    import matplotlib.pyplot as plt
+    plt.close(figure)
+
+
+def plot_tau(folder, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=110)
+    light = [3, 10, 30, 100, 300]
+    for corner in CORNERS:
+        found = dict.fromkeys(LEVELS)
+        for name, value in bench_figures(folder, "tau", corner):
+            level = name[len("tau_"):-len("_us")] if name.startswith("tau_") and name.endswith("n_us") else None
+            if level in found:
+                found[level] = (found[level] or []) + [value]
+        if all(found.values()):
+            axes.plot(light, [np.mean(found[level]) for level in LEVELS], marker="o", label=corner)
+    axes.set_xscale("log")
+    axes.set_xlabel("light (nA)")
+    axes.set_ylabel("PH2 time constant (us)")
+    axes.axhspan(12, 30, color="0.9", zorder=0)
+    finish(figure, axes, "Time constant, mean of pixels 7 to 9 (extracted strip)", path)
+
+
+def read_dat(path):
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def plot_onset(folder, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=110)
+    for corner in CORNERS:
+        dat = folder / "spec" / "onset" / corner / "onset.dat"
+        if dat.exists():
+            record = read_dat(dat)
+            axes.plot(record["time"] * 1e6, record["ipix8"] * 1e9, label=corner)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("pixel 8 output (nA)")
+    finish(figure, axes, "Uniform light step from 10 to 100 nA at 5 us (extracted strip)", path)
+
+
+def plot_edge(folder, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=110)
+    for corner in CORNERS:
+        found = dict(bench_figures(folder, "main", corner))
+        pixels = [found.get(f"ipix{pixel}_na") for pixel in range(16)]
+        if all(value is not None for value in pixels):
+            axes.plot(range(16), pixels, marker="o", label=corner)
+    axes.axvline(7.5, color="0.6", linestyle=":")
+    axes.set_xlabel("pixel (0 to 7 at 10 nA, 8 to 15 at 100 nA)")
+    axes.set_ylabel("scanned output (nA)")
+    finish(figure, axes, "Edge profile read through the sequencer and the bus", path)
+
+
+def model_table(folder):
+    lines = ["| Corner | tau, model (us) | tau, strip (us) | Error | Onset, model | Onset, strip | "
+             "Edge, model | Edge, row |", "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = dict(bench_figures(folder, "model", corner, "command.log"))
+        if "tau_error_pct" not in found:
+            continue
+        lines.append(f"| {corner} | {found['tau_us']:.2f} | {found['strip_tau_us']:.2f} | {found['tau_error_pct']:.1f}% | "
+                     f"{found['onset_ratio']:.2f} | {found['strip_onset_ratio']:.2f} | {found['edge_excess_pct']:.1f}% | "
+                     f"{found['row_edge_excess_pct']:.1f}% |")
+    return "\n".join(lines)
+
+
+def parameter_table(folder):
+    names = [("tau_block_us", "PH2 time constant (us)"), ("a", "a"), ("k", "k"), ("is_na", "I_s (nA)"),
+             ("gain", "readout gain"), ("lambda", "diffusor space constant (pixels)")]
+    found = {corner: dict(bench_figures(folder, "model", corner, "command.log")) for corner in CORNERS}
+    lines = ["| Parameter | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
+    for name, about in names:
+        cells = [f"{found[corner][name]:.4g}" if name in found[corner] else "" for corner in CORNERS]
+        lines.append(f"| {about} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def spacetime_figures():
+    path = DOC / "spacetime.txt"
+    return dict(printed(path)) if path.exists() else {}
+
+
+TEMPLATE = """# rosedge datasheet
+
+Generated by tools/datasheet.py (make datasheet) from {run}. Do not edit by hand.
+
+rosedge is an edge-enhancing retina row of sixteen pixels for the focal plane of a vision sensor, in IHP
+SG13G2 LV MOS at 1.2 V. Each pixel takes its photocurrent, subtracts a spatial average from a MOS diffusor
+network (weight a) and a temporal low-pass of its own light (PH2, weight k), adds a small offset I_s, and
+mirrors the sum five times onto the bus or its dump pin. The output therefore overshoots at spatial edges and
+at light onsets. PH2 is a log-domain filter whose time constant C n UT / I0 takes I0 from a subthreshold
+constant-gm reference, so n and UT cancel and the time constant holds at about 20 us from 3 to 300 nA, -10 to
+85 C and 1.08 to 1.32 V. A one-hot sequencer selects one pixel at a time onto the bus.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | analog supply, 1.08 to 1.32 V |
+| vddd | supply | supply of the select logic and the readout switches |
+| vss | supply | ground |
+| vsm, vh | in | diffusor gate lines, 0.25 V each from a pin held at one value; their difference sets lambda |
+| pd0 to pd15 | in | photodiode nodes, one a pixel |
+| sel0 to sel15 | in | pixel selects from the sequencer, high puts the pixel's output on iout |
+| iout | out | bus current, into a transimpedance input held near 0.6 V |
+| idump0 to idump15 | out | each pixel's output while it is not selected, tied to vdd on a chip |
+
+The sequencer (rtl/scan_sequencer.sv) has clk (50 MHz), rst_n, run and dwell (8 bits, clock cycles per pixel
+minus one) in, and sel (16), index (4) and frame out.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -10 to 85 C |
+| Photocurrent | 3 to 300 nA a pixel |
+| vsm, vh | 0.25 V |
+| Bus | held near 0.6 V by the transimpedance input, 200 fF of pad and wire |
+| Corners | tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -10 C, high passives), ff_hot (ff, 1.32 V, 85 C, low passives) |
+
+## Results
+
+The table gives each row of the specification at the three corners. "Row, extracted strip" means the whole
+transistor row with pixels 7 to 9 taken from the drawn strip's extracted netlist. Ranges are over the pixels,
+light levels or samples that a row reads.
+
+{results}
+
+The drawn strip alone (pixels 7 to 9 with the bias):
+
+{strip}
+
+![PH2 time constant against light](datasheet_tau.png)
+
+![Onset response](datasheet_onset.png)
+
+![Edge profile](datasheet_edge.png)
+
+## Model
+
+The Verilog-A pixel (model/rosedge_pixel.va) takes its parameters from runs of the schematic blocks at each
+corner. It is compared with the extracted strip on the time constant and the onset ratio, and with the
+transistor row on the edge excess.
+
+{parameters}
+
+{model}
+
+The space-time record below runs the model alone on 64 pixels, with pixels 29 to 34 at 100 nA on a 10 nA
+background from 20 us to 220 us (parameters fitted at tt; make spacetime). Model figures: onset ratio
+{st_onset}, edge excess along the bar {st_edge}%, output clipped at zero for {st_dark} us after the bar goes
+off, and back within 10% of its background after {st_recovery} us.
+
+![Space-time record of the model row](spacetime.png)
+
+## Layout
+
+Pixels 7 to 9 are drawn as one strip at a 40 um pitch; each pixel is 40 um by 50 um.
+
+![Drawn strip](strip_layout.png)
+
+## Limits of use
+
+- PH1 is a one-quadrant current. On the dark side of an edge, and for a while after a large step down, the sum
+  turns negative and the output clips at zero. The stepdown recovery (100 to 10 nA) is listed in the table.
+- The output fixed-pattern sigma across the row at 30 nA is listed in the table against its stretch limit of
+  5%. It is set by the mismatch of the NMOS units, which count five times at the output, and calls for a
+  trim or an offline correction where an application needs a flat response.
+- rst_n of the sequencer is asynchronous and must be released while run is low, which the flow's constraints
+  assume.
+- The model's accuracy is the one found in the model table above; it has no mismatch and no input or H-path
+  dynamics.
+"""
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    folder, run = Path(sys.argv[1]), sys.argv[2]
+    rosedge, strip = folder / "rosedge", folder / "strip"
+    import matplotlib
+    matplotlib.use("Agg")
+
+    rows = spec_rows(ROOT / "signoff" / "rosedge.limits.toml") | spec_rows(ROOT / "signoff" / "rosedge.toml")
+    strip_rows = spec_rows(ROOT / "signoff" / "strip.limits.toml")
+    plot_tau(rosedge, DOC / "datasheet_tau.png")
+    plot_onset(rosedge, DOC / "datasheet_onset.png")
+    plot_edge(rosedge, DOC / "datasheet_edge.png")
+    st = spacetime_figures()
+    text = TEMPLATE.format(
+        run=run, results=results_table(rows, values(rosedge)), strip=results_table(strip_rows, values(strip)),
+        parameters=parameter_table(rosedge), model=model_table(rosedge),
+        st_onset=f"{st.get('onset_ratio', float('nan')):.2f}", st_edge=f"{st.get('bar_edge_excess_pct', float('nan')):.1f}",
+        st_dark=f"{st.get('offset_dark_us', float('nan')):.0f}", st_recovery=f"{st.get('offset_recovery_us', float('nan')):.0f}")
+    (DOC / "datasheet.md").write_text(text)
+
+
+if __name__ == "__main__":
+    main()

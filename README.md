@@ -92,12 +92,16 @@ make check    # pytest of the measurement code, then signoff run on signoff/stri
 gaps (slow and hot, fast and cold, fast and hot at 1.08 V, passives against transistors), and `make mc` the mismatch
 bench with five samples. `make rtl` builds the sequencer for d_cosim, and `make rtl-check` synthesises it in Yosys and
 fails on a latch. `make layout` draws the strip of pixels 7 to 9 (build/layout/strip.gds) and runs its DRC and LVS,
-`make pex` extracts it, and `make layout-picture` redraws doc/strip_layout.png from the GDS. The targets `model`,
-`spacetime`, `scan`, `flow` and `datasheet` are not built yet and fail with a pointer to signoff/pending.
+`make pex` extracts it, and `make layout-picture` redraws doc/strip_layout.png from the GDS. `make model` compiles the
+Verilog-A pixel with OpenVAF, and `make spacetime` fits it at tt through the model bench and runs it alone on 64 pixels
+(doc/spacetime.png and doc/spacetime.txt). `make scan` runs the sequencer's own bench in Icarus, `make flow` takes the
+sequencer through the stock OpenROAD flow, and `make datasheet` writes doc/datasheet.md and its plots from the last
+signoff runs.
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, KLayout with its Python
-module, Magic and netgen, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the
-project's sign-off tool. `signoff run` judges every figure against the specification's limits, and only its last line
+The project needs ngspice 45 with XSPICE and d_cosim, OpenVAF, Icarus Verilog, Yosys with read_slang, KLayout with
+its Python module, Magic and netgen, the OpenROAD flow scripts under $FLOW_HOME, Python 3 with NumPy and pytest, the
+IHP SG13G2 PDK under $PDK_ROOT, and `signoff`, the project's sign-off tool. The plots of `make spacetime` and `make
+datasheet` use matplotlib, which these targets install in a virtual environment under build/. `signoff run` judges every figure against the specification's limits, and only its last line
 SIGNOFF PASS means signed off. While items stay on signoff/pending it ends with SIGNOFF OPEN. `.ci/run` installs what
 it can and runs `make check`.
 
@@ -109,10 +113,12 @@ it can and runs `make check`.
 | layout/ | the klayout.db script that draws the strip, and the script that renders its picture |
 | benches/ | ngspice decks, one for each bench, with the photodiode model and the scan driver |
 | measure/ | measurement code used by the benches' post scripts (exponential fit, onset ratio, edge excess, power) |
-| rtl/ | the pixel-select sequencer and its d_cosim wrapper |
+| model/ | the Verilog-A pixel, the model bench that fits it and compares it with the transistors, and the space-time record |
+| rtl/ | the pixel-select sequencer, its d_cosim wrapper and its self-checking bench |
 | tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the row and of the drawn strip, their locked limits and the pending list |
-| doc/ | the design review table, the design notes and the strip's layout picture (made by `make layout-picture`) |
+| doc/ | the datasheet and its plots (made by `make datasheet`), the design review table, the design notes, the space-time record and the strip's layout picture |
+| tools/ | the datasheet generator |
 
 ## CI
 

@@ -41,10 +41,11 @@ ff_hot (a = 0.70).
 In this kit a long NMOS has a threshold near 0.2 V and a minimum-length one near 0.5 V, so at ff_hot and a few nA a
 long diode sits within a few millivolts of vss. Every NMOS diode and mirror device of the pixel is now a self-cascode
 unit: a stack of sixteen 0.6u/0.13u segments, which behaves as one long device with the short-channel threshold, under
-a 1.2u/1u top with the same gate. The long top has the lower threshold, so it holds the stack's drain (the inner node)
-at 0.18 to 0.28 V whatever the output voltage. The order matters. A minimum-length top over a long device leaves the
-inner node at a few millivolts at ff_hot. In isolated runs the unit copies within 1.3% from 1 to 150 nA and 0.3 to
-0.9 V of output, and its diode gate sits at 173 mV at 1 nA and ff_hot (5.6 UT).
+a 1.2u/1u top with the same gate (the three units on h_gate have twelve 0.45u segments, see H path below). The long
+top has the lower threshold, so it holds the stack's drain (the inner node) at 0.18 to 0.28 V whatever the output
+voltage. The order matters. A minimum-length top over a long device leaves the inner node at a few millivolts at
+ff_hot. In isolated runs the unit copies within 1.3% from 1 to 150 nA and 0.3 to 0.9 V of output, and its diode gate
+sits at 173 mV at 1 nA and ff_hot (5.6 UT).
 
 ## PH2 static gain at low light
 
@@ -79,22 +80,38 @@ are in the [spice] section of each configuration.
 
 After the readout repair the stepdown recovery reads 96.5 us at tt, 120.3 us at ss_cold and 72.4 us at ff_hot (full
 signoff run). The 6.7 us read at ff_hot before was an artefact of the readout's standing offset, which kept the output
-off zero. The PH2 decay alone takes about 4.2 tau to come within 10%, 83 us at tt, and the rest is the summing node
-recharging. With vcg now at 0.28 to 0.47 V, the minimum-length clamp would need the node to fall to about vcg - 0.35 V
-before it conducts, and the self-cascode sinks stop the node before that. A clamp that holds the node near its working
-level without leaking at ff_hot needs a gate level of its own, which is a new port of the subtractor. The stretch row
-of our own (85 us) stays listed.
+off zero. The PH2 decay alone takes about 4.2 tau to come within 10%, 83 us at tt.
+
+With vcg at 0.28 to 0.47 V, the clamp (an NMOS with its gate on vcg) conducts only once the summing node is within
+about 0.1 V of vss, so on the step the node falls from 0.63 V to 0.05 V at tt in a one-pixel run. We tried a clamp
+level of its own in one-pixel runs: a PMOS follower on vcg, four 4u/1u fingers in their own well, fed by an I_s unit,
+drives the clamp's gate about 50 mV below the node's working level. The node then held at 0.14 V at tt, 0.16 V at
+ss_cold and 0.11 V at ff_hot, and the recovery moved by under 0.1 us at each corner, since the PH2 decay sets it. A
+single clamp device can't do much better. It must stay off at the node's working level, which is 0.35 V at 3 nA and
+ff_hot, and carry a deficit of tens of nA once the sum turns negative. That is three decades of subthreshold current,
+about 0.28 V of gate swing at ff_hot. A 1u clamp in place of the 0.3u one held the node at 0.15 to 0.21 V, and its
+leakage added 0.5 nA to the output at 3 nA and ff_hot. The clamp stays as it is. Note that the added devices change
+every later device's mismatch draw in these runs, so the outputs of the variants differ by a few percent for that
+reason alone.
 
 ## H path on the extracted strip
 
-The two H diode units and the a*H sink put 7.3 um2 of gate on h_gate, against 48 um2 before, and the onset record
-shows no spike at the light edge on the schematic or on the extracted strip. The H path's own delay, the 63% settling
-time of h_gate less that of the photodiode node, is 0.33 of the photodiode node's on the schematic at tt. On the
-extracted strip the first drawing put 20.6 fF of wiring on h_gate, from tracks in two channels and a riser, and the
-ratio rose to 0.45. The vertical transistor now sits above the H group and reaches its gates by one Metal2 strap,
-which leaves 7.7 fF on h_gate, most of it the group's own gate poly, and a ratio of 0.37 at tt. The budget of a third
-is missed by that much on the extracted strip and met on the schematic alone, while the onset figure is set by the
-PH2 overshoot (ph2_peak_ratio within 4% of ph1_peak_ratio, no spike). It is listed in signoff/pending.
+The two H diode units and the a*H sink first put 7.3 um2 of gate on h_gate, against 48 um2 before, and the onset
+record shows no spike at the light edge on the schematic or on the extracted strip. The H path's own delay, the 63%
+settling time of h_gate less that of the photodiode node, was 0.33 of the photodiode node's on the schematic at tt.
+On the extracted strip the first drawing put 20.6 fF of wiring on h_gate, from tracks in two channels and a riser,
+and the ratio rose to 0.45. The vertical transistor now sits above the H group and reaches its gates by one Metal2
+strap, which left 7.7 fF on h_gate and a ratio of 0.37 at tt, still over the budget of a third.
+
+The operating point shows where the rest of h_gate's capacitance comes from. In weak inversion a unit's top device
+has only 1.6 fF of gate capacitance, while each minimum-length segment adds 0.36 fF of overlap at either end, about
+12 fF a unit. The three units on h_gate are now stacks of twelve 0.45u/0.13u segments under the same 1.2u/1u top.
+The stack keeps the W/L and the short-channel threshold of the sixteen 0.6u segments, so the diode gate at 3 nA and
+ff_hot stays at 207 mV, and the overlap falls to about 56%. In a one-pixel run on the schematic the ratio went from
+0.31 to 0.22 at tt. A shorter top (1.2u/0.5u) gained only 0.02, and eight 0.26u segments dropped the diode gate at
+ff_hot to 93 mV (3 UT). On the extracted strip the ratio is now 0.290 at tt, 0.282 at ss_cold and 0.290 at ff_hot
+(onset bench, one corner a run). The stack's gate area falls from 1.25 to 0.70 um2, so the mismatch of a grows by
+about a third.
 
 ## Drawing the strip
 
@@ -131,7 +148,7 @@ extracted strip in the row (full signoff run).
 | PH1 peak over settled change | 2.34 | 2.39 |
 | PH2 peak over settled change | 2.29 | 2.31 |
 | Spike width at the light edge | none | none |
-| H path's own delay over the input node's | 0.33 | 0.37 |
+| H path's own delay over the input node's | 0.33 | 0.37 (0.290 with the present H units) |
 | Edge excess | 62.87% | 62.87% |
 
 The time constant moves by 4.4%, from the 26 fF of wiring on each state node. The onset ratio follows it up a little,
@@ -219,3 +236,52 @@ there. The bias started and settled within 3.9 us at the passives crossings and 
 its reference ran at 1.21 to 1.31 UT ln 8. At fast and hot with 1.08 V and at slow with 85 C, ngspice stopped the 1 ms
 ramp record with 'timestep too small', as it does at the locked corners for some step limits, so start-up is not shown
 at those two crossings. That is listed in signoff/pending.
+
+## Main bench and the clock
+
+The main bench first clocked the sequencer at 50 MHz with dwell 15, and took 13 CPU minutes at tt against the budget
+of ten for one simulation. The clock reaches only the sequencer model through its bridge, yet each of its edges is a
+breakpoint, after which ngspice restarts the whole row from a 20 ps step and needs about a dozen solutions to get back
+to a few nanoseconds. A digital clock from d_osc and 1 ns edges gave the same count, and `set xtrtol=7` saved 6%. The
+bench now clocks the sequencer at 12.5 MHz with dwell 3, which selects each pixel for the same 320 ns and leaves the
+select edges and the readout unchanged. The frame takes 5.8 CPU minutes at tt, and the pixels read within 0.05% of the
+50 MHz run, except pixel 15, whose window the longer record now holds whole (edge excess 63.7% against 64.3%). The
+sequencer's timing at 50 MHz is shown by the flow.
+
+The bus reading of a pixel settles over about 100 ns after its select rises, because the steering node drops from
+the dump pin's level to the bus's and kicks the PH1 diode's gate through the five copies' overlap. A dwell of 7 at
+50 MHz would read pixel 8 at 177 nA instead of 189 nA, so the dwell was not shortened.
+
+## Model
+
+The Verilog-A pixel (model/rosedge_pixel.va) is the pixel's equations: three copies of the light, the diffusor as a
+resistor network of the whole row in which 1 V stands for 1 uA of H, PH2 as tau dL/dt = I_in - L, the sum
+I_in - a H - k L + I_s clamped at zero with a 10 pA corner, and the readout gain. The model bench fits its parameters
+at each corner from runs of the schematic blocks. One pixel with its diffusor ends tied gives the copies, a, k, I_s
+and the gain at 30 nA from device currents, and PH2's own time constant from its output diode on a 20% step. Sixteen
+diffusor cells with 30 nA more in one node give lambda from the spread. The same bench then runs the model row, the
+extracted strip and the transistor row on the tau, onset and edge figures.
+
+In the runs of the model bench at each corner, the model's time constant was 4.3% (tt), 3.9% (ss_cold) and 4.5%
+(ff_hot) below the extracted strip's, which is the 26 fF of wiring on each state node. The onset ratio came out 0.08
+and 0.11 below the strip's at tt and ss_cold and 0.05 above at ff_hot. The model has no input or H-path pole, so its
+peak is (1 - a) over (1 - a - k) of the settled change. The edge excess was within 0.5% of the transistor row at tt
+and ss_cold and 2.6% above it at ff_hot, where k is highest. The planted fault that halves the length of the PH2 I0
+unit in the schematic moved the fitted time constant to 9.4 us at tt and the agreement to 53%.
+
+## Sequencer bench
+
+The sequencer's own bench (rtl/scan_sequencer_tb.sv, `make scan`) compares sel, index and frame with a behavioural
+model of the ring on every clock, over directed cases (run dropped and raised mid-frame, dwell lowered below the count
+and to 0, reset mid-frame, the ring forced empty and two-hot) and 6000 random cycles with a fixed seed. index is its own
+register, so a ring emptied by an upset while run is low keeps its old index until run rises and pixel 0 is reloaded.
+The sequencer never empties its ring by itself, and the bench forces the ring with run high. The planted slip that
+compares the count with == instead of >= stalls the ring after dwell is lowered below the count, and the bench counts
+mismatches on it.
+
+## Flow
+
+`make flow` takes the sequencer through the stock OpenROAD flow at 50 MHz with the slow and fast Liberty corners, then
+times the final database with its extracted parasitics at both corners with a 5% derate and runs the kit's KLayout
+DRC deck on the GDS. The OpenRCX model of the platform has one corner, so both Liberty corners see the same
+parasitics. Density rules are left out because the block has no metal fill.
