@@ -49,34 +49,34 @@ btemperature temperature 0 v=temper
 set wr_singlescale
 set wr_vecnames
 
-* fast ramps; reset drops the save list, so it follows each reset
+* ngspice gives the area junction of each photodiode (darea, in dantenna) its soft-breakdown current
+* only below -3 N kT/q, where that current steps in by 10 pA at -10 C and 171 pA at 85 C and the
+* stored charge TT I steps with it. A lit node at 3 nA can't be integrated across the charge step on
+* the 1 ms ramp, and ngspice stops with 'timestep too small' as the reverse bias passes 93 mV at 85 C. Every
+* record therefore runs with TT of darea at zero. TT I is 2 fC at 3 nA and 0.2 pC at 300 nA, and it
+* is held only while a photodiode is forward biased, early in each ramp.
+
+* fast ramps; reset drops the save list and the model change, so both follow each reset
 foreach level 3n 300n
   alterparam light=$level
   alterparam ramp=1u
   reset
+  altermod darea tt=0
   save vdd xlit.xrow.xbias.degen vreplica#branch temperature
   tran 0.1u 61u 0 0.2u uic
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
   wrdata startup_fast_{$level}.dat vdd iref vr
 end
-let rail = vdd[length(vdd) - 1]
-set supply = $&rail
 
-* Slow ramps. With the extracted strip in the row, ngspice stops this record with 'timestep too
-* small' at some step limits and not at others: at 1.32 V it fails with 1 us and 3 us and passes
-* with 1.5 us and 2 us, at 1.08 V it fails with 1.5 us to 3 us and passes with 1 us. The limit is
-* chosen from the supply the fast ramp reached.
+* slow ramps
 foreach level 3n 300n
   alterparam light=$level
   alterparam ramp=1m
   reset
+  altermod darea tt=0
   save vdd xlit.xrow.xbias.degen vreplica#branch temperature
-  if $supply > 1.25
-    tran 2u 1.06m 0 1.5u uic
-  else
-    tran 2u 1.06m 0 1u uic
-  end
+  tran 2u 1.06m 0 1u uic
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
   wrdata startup_slow_{$level}.dat vdd iref vr

@@ -177,6 +177,16 @@ and corner as given.
      - The main bench clocks the sequencer at 12.5 MHz with dwell 3, so each pixel is selected for the same 320 ns,
        and the frame takes 5.8 CPU minutes at tt. The sequencer's timing at 50 MHz is the flow's to show.
      - main bench at every corner; CI wall time in the README
+   * - 23
+     - With the whole row as the bias's load, the start-up bench's 1 ms ramp stopped with ngspice 'timestep too small'
+       at ff_hot with 1.08 V and at ss_cold with 85 C, and passed at the locked corners only with a step limit chosen
+       per supply. The kit's photodiode area junction has a 0.7 us transit time, and ngspice steps its reverse
+       current in below -3 N kT/q (by 171 pA at 85 C), so its stored charge steps too.
+     - medium
+     - The start-up records run with the transit time of that junction at zero, set after each reset; its stored
+       charge is 2 fC at 3 nA and is held only while a photodiode is forward biased early in a ramp. One 1 us step
+       limit serves every supply. Start-up settled in 2.70 to 4.17 us at every crossing.
+     - startup bench at every corner and in make crossings
    * - 24
      - Since vcg was raised for the self-cascode PH1 diode, the summing-node clamp (gate on vcg) conducts only with the
        node within about 0.1 V of vss. On the 100 to 10 nA step a one-pixel run lets the node fall from 0.63 V to

@@ -157,11 +157,23 @@ steady state, does not move.
 
 ## Start-up on the whole row
 
-The start-up bench now runs the bias inside the whole row with its photodiodes. On the 1 us ramp at ss_cold and
-300 nA, and on the 1 ms ramp at ss_cold with the extracted strip, ngspice stopped with 'timestep too small' at a
-photodiode junction as it turned to reverse bias. The supply ramps in twenty straight pieces, whose corners are
-breakpoints, and the 1 ms ramp runs with steps of at most 1 us. The bias's own supply current can't be read inside the
-row, so the loop bench no longer prints it; the power bench covers the whole row's supply.
+The start-up bench runs the bias inside the whole row with its photodiodes. On the 1 us ramp at ss_cold and 300 nA,
+and on the 1 ms ramp at ss_cold with the extracted strip, ngspice stopped with 'timestep too small' at a photodiode
+junction as it turned to reverse bias. The supply ramps in twenty straight pieces, whose corners are breakpoints, and
+the 1 ms ramp runs with steps of at most 1 us. That cleared the locked corners only with a step limit chosen per
+supply (1.5 us at 1.32 V, 1 us at 1.08 V), and the 1 ms record still stopped at ff_hot with 1.08 V and at ss_cold with
+85 C.
+
+Cause: the kit's area junction of the photodiode (darea, in dantenna) has a transit time of 0.7 us, and ngspice gives
+it its soft-breakdown current only below -3 N kT/q. There that current steps in by 10 pA at -10 C and 171 pA at 85 C,
+and the stored charge TT I steps with it. A lit node at 3 nA can't be integrated across that charge step, and the run
+stopped as the junctions' reverse bias passed 93 mV (3 N kT/q at 85 C). Fix: each record runs with TT of darea at zero (`altermod` after each
+reset, which drops model changes). TT I is 2 fC at 3 nA and 0.2 pC at 300 nA and is held only while a photodiode is
+forward biased, early in each ramp; the photodiode's junction capacitance stays in. The 1 ms ramp now runs with a
+1 us step limit at every supply.
+
+The bias's own supply current can't be read inside the row, so the loop bench no longer prints it; the power bench
+covers the whole row's supply.
 
 ## Mismatch
 
@@ -228,14 +240,14 @@ drain-voltage reason as in the pixel.
 
 `make crossings` runs the tau, onset, edge and startup benches outside CI where the locked corners leave gaps: slow
 transistors at 85 C, fast transistors at -10 C, fast and hot at 1.08 V, and slow transistors with fast passives and
-the reverse (two corners added to a scratch copy of the configuration). The last run was on the tree with the
-extracted strip in the row. The time constant ran from 14.97 us (fast and hot at 1.08 V) to 24.54 us (slow at 85 C)
-with a ratio of at most 1.057, the onset ratio from 2.35 to 2.53 with no spike, the edge excess from 61.7% to 65.8%,
-and the H path's own delay from 0.32 to 0.39 of the input node's. tau_typ is stated at tt alone and reads as missed
-there. The bias started and settled within 3.9 us at the passives crossings and at -10 C with fast transistors, and
-its reference ran at 1.21 to 1.31 UT ln 8. At fast and hot with 1.08 V and at slow with 85 C, ngspice stopped the 1 ms
-ramp record with 'timestep too small', as it does at the locked corners for some step limits, so start-up is not shown
-at those two crossings. That is listed in signoff/pending.
+the reverse (two corners added to a scratch copy of the configuration). The tau, onset and edge benches were last run
+at every crossing with the present H units and the extracted strip in the row. The time constant ran from 14.97 us
+(fast and hot at 1.08 V) to 24.54 us (slow at 85 C) with a ratio of at most 1.057, the onset ratio from 2.36 to 2.54
+with no spike, the edge excess from 61.7% to 65.8%, and the H path's own delay from 0.26 to 0.31 of the input node's.
+tau_typ is stated at tt alone and reads as missed there. The startup bench, run with the commands of `make crossings` after the
+photodiode fix in "Start-up on the whole row", settled in 2.70 to 4.17 us at every crossing (4.17 us slow at 85 C,
+3.07 us fast and hot at 1.08 V, 3.14 us fast at -10 C, 2.70 and 3.88 us with the passives crossed), with the
+reference's resistor voltage at 1.21 to 1.31 UT ln 8; at tt it settled in 3.68 us.
 
 ## Main bench and the clock
 
