@@ -8,7 +8,9 @@ bench's run folders). RUN_LABEL names the run in the datasheet, for example the 
 
 import csv
 import re
+import shutil
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -85,11 +87,16 @@ def source_of(name):
     return SOURCES.get(name, "row, extracted strip")
 
 
+# What the datasheet could not read. It is written only when this stays empty.
+PROBLEMS = []
+
+
 def results_table(rows, table):
     lines = ["| Figure | Limit | tt | ss_cold | ff_hot | Read on | Status |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         found = table.get(name, {})
         if not found:
+            PROBLEMS.append(f"row {name} has no value in the signoff run")
             continue
         cells = [span(found[corner]) if corner in found else "" for corner in CORNERS]
         numbers = [value for corner_values in found.values() for value in corner_values]
@@ -103,7 +110,10 @@ def results_table(rows, table):
 
 def bench_figures(folder, bench, corner, log="post.log"):
     path = folder / "spec" / bench / corner / log
-    return printed(path) if path.exists() else []
+    if not path.exists():
+        PROBLEMS.append(f"there is no {path}")
+        return []
+    return printed(path)
 
 
 def finish(figure, axes, title, path):
@@ -125,8 +135,10 @@ def plot_tau(folder, path):
             level = name[len("tau_"):-len("_us")] if name.startswith("tau_") and name.endswith("n_us") else None
             if level in found:
                 found[level] = (found[level] or []) + [value]
-        if all(found.values()):
-            axes.plot(light, [np.mean(found[level]) for level in LEVELS], marker="o", label=corner)
+        if not all(found.values()):
+            PROBLEMS.append(f"tau bench at {corner}: not every light level printed a time constant")
+            continue
+        axes.plot(light, [np.mean(found[level]) for level in LEVELS], marker="o", label=corner)
     axes.set_xscale("log")
     axes.set_xlabel("light (nA)")
     axes.set_ylabel("PH2 time constant (us)")
@@ -146,9 +158,11 @@ def plot_onset(folder, path):
     figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=110)
     for corner in CORNERS:
         dat = folder / "spec" / "onset" / corner / "onset.dat"
-        if dat.exists():
-            record = read_dat(dat)
-            axes.plot(record["time"] * 1e6, record["ipix8"] * 1e9, label=corner)
+        if not dat.exists():
+            PROBLEMS.append(f"there is no {dat}")
+            continue
+        record = read_dat(dat)
+        axes.plot(record["time"] * 1e6, record["ipix8"] * 1e9, label=corner)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("pixel 8 output (nA)")
     finish(figure, axes, "Uniform light step from 10 to 100 nA at 5 us (extracted strip)", path)
@@ -160,8 +174,10 @@ def plot_edge(folder, path):
     for corner in CORNERS:
         found = dict(bench_figures(folder, "main", corner))
         pixels = [found.get(f"ipix{pixel}_na") for pixel in range(16)]
-        if all(value is not None for value in pixels):
-            axes.plot(range(16), pixels, marker="o", label=corner)
+        if any(value is None for value in pixels):
+            PROBLEMS.append(f"main bench at {corner}: not every pixel printed its scanned output")
+            continue
+        axes.plot(range(16), pixels, marker="o", label=corner)
     axes.axvline(7.5, color="0.6", linestyle=":")
     axes.set_xlabel("pixel (0 to 7 at 10 nA, 8 to 15 at 100 nA)")
     axes.set_ylabel("scanned output (nA)")
@@ -173,7 +189,10 @@ def model_table(folder):
              "Edge, model | Edge, row |", "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         found = dict(bench_figures(folder, "model", corner, "command.log"))
-        if "tau_error_pct" not in found:
+        needed = ("tau_us", "strip_tau_us", "tau_error_pct", "onset_ratio", "strip_onset_ratio", "edge_excess_pct",
+                  "row_edge_excess_pct")
+        if any(name not in found for name in needed):
+            PROBLEMS.append(f"model bench at {corner}: a comparison figure is missing")
             continue
         lines.append(f"| {corner} | {found['tau_us']:.2f} | {found['strip_tau_us']:.2f} | {found['tau_error_pct']:.1f}% | "
                      f"{found['onset_ratio']:.2f} | {found['strip_onset_ratio']:.2f} | {found['edge_excess_pct']:.1f}% | "
@@ -187,14 +206,24 @@ def parameter_table(folder):
     found = {corner: dict(bench_figures(folder, "model", corner, "command.log")) for corner in CORNERS}
     lines = ["| Parameter | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
     for name, about in names:
-        cells = [f"{found[corner][name]:.4g}" if name in found[corner] else "" for corner in CORNERS]
+        if any(name not in found[corner] for corner in CORNERS):
+            PROBLEMS.append(f"model bench: parameter {name} is missing at a corner")
+            continue
+        cells = [f"{found[corner][name]:.4g}" for corner in CORNERS]
         lines.append(f"| {about} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def spacetime_figures():
     path = DOC / "spacetime.txt"
-    return dict(printed(path)) if path.exists() else {}
+    if not path.exists():
+        PROBLEMS.append(f"there is no {path}; run make spacetime")
+        return {}
+    figures = dict(printed(path))
+    for name in ("onset_ratio", "bar_edge_excess_pct", "offset_dark_us", "offset_recovery_us"):
+        if name not in figures:
+            PROBLEMS.append(f"{path} has no {name}")
+    return figures
 
 
 TEMPLATE = """# rosedge datasheet
@@ -216,7 +245,7 @@ constant-gm reference, so n and UT cancel and the time constant holds at about 2
 | vdd | supply | analog supply, 1.08 to 1.32 V |
 | vddd | supply | supply of the select logic and the readout switches |
 | vss | supply | ground |
-| vsm, vh | in | diffusor gate lines, 0.25 V each from a pin held at one value; their difference sets lambda |
+| vsm, vh | in | diffusor gate lines, each held at one value (0.25 V); lambda is sqrt(S_lat/S_vert) exp((vh - vsm)/(2 n UT)) |
 | pd0 to pd15 | in | photodiode nodes, one a pixel |
 | sel0 to sel15 | in | pixel selects from the sequencer, high puts the pixel's output on iout |
 | iout | out | bus current, into a transimpedance input held near 0.6 V |
@@ -301,15 +330,22 @@ def main():
 
     rows = spec_rows(ROOT / "signoff" / "rosedge.limits.toml") | spec_rows(ROOT / "signoff" / "rosedge.toml")
     strip_rows = spec_rows(ROOT / "signoff" / "strip.limits.toml")
-    plot_tau(rosedge, DOC / "datasheet_tau.png")
-    plot_onset(rosedge, DOC / "datasheet_onset.png")
-    plot_edge(rosedge, DOC / "datasheet_edge.png")
+    # the plots go to a scratch folder and reach doc/ only with the datasheet
+    scratch = Path(tempfile.mkdtemp(prefix="datasheet-"))
+    plots = {"datasheet_tau.png": plot_tau, "datasheet_onset.png": plot_onset, "datasheet_edge.png": plot_edge}
+    for file_name, plot in plots.items():
+        plot(rosedge, scratch / file_name)
     st = spacetime_figures()
     text = TEMPLATE.format(
         run=run, results=results_table(rows, values(rosedge)), strip=results_table(strip_rows, values(strip)),
         parameters=parameter_table(rosedge), model=model_table(rosedge),
         st_onset=f"{st.get('onset_ratio', float('nan')):.2f}", st_edge=f"{st.get('bar_edge_excess_pct', float('nan')):.1f}",
         st_dark=f"{st.get('offset_dark_us', float('nan')):.0f}", st_recovery=f"{st.get('offset_recovery_us', float('nan')):.0f}")
+    if PROBLEMS:
+        sys.exit("datasheet not written:\n  " + "\n  ".join(PROBLEMS))
+    for file_name in plots:
+        shutil.move(scratch / file_name, DOC / file_name)
+    shutil.rmtree(scratch)
     (DOC / "datasheet.md").write_text(text)
 
 
