@@ -199,3 +199,15 @@ and corner as given.
        clamp holds the node much nearer its working level there. A 1u clamp held 0.15 to 0.21 V, but its leakage
        added 0.5 nA to the output at 3 nA and ff_hot against a 0.3u one.
      - stepdown bench (recovery_us, a stretch row of our own)
+   * - 25
+     - In the mismatch bench at tt, sample 3 of five gives no time-constant sigma: pixels 4 and 6 clamp at zero in
+       uniform light at 30 nA. Their a*H sinks carry 1.51 and 1.23 times half their H diodes, and pixel 6's PH2 shift
+       copy carries 1.43 times its diode, so their sums come to -0.8 and -2.2 nA. At 30 nA the sum is 8 nA and its
+       sigma about 2.7 nA, from NMOS unit pairs that mismatch by 13%. The H units of twelve 0.45u segments (row 21)
+       cut their gate area and moved the draws; before that all five samples read.
+     - high
+     - None yet; tau_sigma is listed in signoff/pending as missed. Four attempts on copies of the cells (longer H
+       segments, every NMOS unit at two and at four times its width, a = 0.4) left sample 3 without a value; the
+       design notes hold their figures. A pixel with several times the matched NMOS area, on a floorplan of its own,
+       is the way the notes give.
+     - mismatch bench (tau_sigma and fpn_stretch), five fixed seeds

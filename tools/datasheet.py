@@ -75,8 +75,8 @@ def holds(row, numbers):
 
 
 def span(numbers):
-    low, high = min(numbers), max(numbers)
-    return f"{low:.4g}" if np.isclose(low, high, rtol=1e-4) else f"{low:.4g} to {high:.4g}"
+    low, high = f"{min(numbers):.4g}", f"{max(numbers):.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
 def source_of(name):
@@ -91,16 +91,52 @@ def source_of(name):
 PROBLEMS = []
 
 
-def results_table(rows, table):
+def pending_rows():
+    """The open items of signoff/pending, key to reason."""
+    rows = {}
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if key and not key.startswith("#"):
+            rows[key] = reason.strip()
+    return rows
+
+
+def corner_of(run_folder):
+    return next(corner for corner in sorted(CORNERS, key=len, reverse=True) if run_folder.startswith(corner))
+
+
+def printed_by_runs(folder, figure):
+    """A row's figure as each of its bench's run folders printed it, by corner, and the runs that printed none."""
+    bench, name = figure.split(".")
+    found, silent = {}, []
+    logs = sorted((folder / "spec" / bench).glob("*/post.log"))
+    if not logs:
+        PROBLEMS.append(f"bench {bench} left no post.log under {folder / 'spec' / bench}")
+    for log in logs:
+        numbers = [value for key, value in printed(log) if key == name]
+        if numbers:
+            found.setdefault(corner_of(log.parent.name), []).extend(numbers)
+        else:
+            silent.append(log.parent.name)
+    return found, silent
+
+
+def results_table(rows, table, folder, config, pending):
     lines = ["| Figure | Limit | tt | ss_cold | ff_hot | Read on | Status |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         found = table.get(name, {})
+        status = None
         if not found:
-            PROBLEMS.append(f"row {name} has no value in the signoff run")
-            continue
+            # A row with no value stands in the datasheet only where signoff/pending lists it as open.
+            if f"{config}:spec:{name}" not in pending:
+                PROBLEMS.append(f"row {name} has no value in the signoff run")
+                continue
+            found, silent = printed_by_runs(folder, row["figure"])
+            status = f"missed, no value at {', '.join(silent) or 'any run'}; listed in signoff/pending"
         cells = [span(found[corner]) if corner in found else "" for corner in CORNERS]
         numbers = [value for corner_values in found.values() for value in corner_values]
-        status = "met" if holds(row, numbers) else "missed"
+        if status is None:
+            status = "met" if holds(row, numbers) else "missed"
         if row.get("stretch"):
             status += " (stretch)"
         about = row.get("about", name).replace("|", "/")
@@ -313,6 +349,9 @@ Pixels 7 to 9 are drawn as one strip at a 40 um pitch; each pixel is 40 um by 50
 - The output fixed-pattern sigma across the row at 30 nA is listed in the table against its stretch limit of
   5%. It is set by the mismatch of the NMOS units, which count five times at the output, and calls for a
   trim or an offline correction where an application needs a flat response.
+- The same mismatch can take a pixel's sum below zero in uniform light: in one of the five fixed-seed samples,
+  two pixels rest at zero at 30 nA, and the time-constant sigma of that sample can't be read (the table lists
+  the row as missed).
 - rst_n of the sequencer is asynchronous and must be released while run is low, which the flow's constraints
   assume.
 - The model's accuracy is the one found in the model table above; it has no mismatch and no input or H-path
@@ -330,6 +369,7 @@ def main():
 
     rows = spec_rows(ROOT / "signoff" / "rosedge.limits.toml") | spec_rows(ROOT / "signoff" / "rosedge.toml")
     strip_rows = spec_rows(ROOT / "signoff" / "strip.limits.toml")
+    pending = pending_rows()
     # the plots go to a scratch folder and reach doc/ only with the datasheet
     scratch = Path(tempfile.mkdtemp(prefix="datasheet-"))
     plots = {"datasheet_tau.png": plot_tau, "datasheet_onset.png": plot_onset, "datasheet_edge.png": plot_edge}
@@ -337,7 +377,8 @@ def main():
         plot(rosedge, scratch / file_name)
     st = spacetime_figures()
     text = TEMPLATE.format(
-        run=run, results=results_table(rows, values(rosedge)), strip=results_table(strip_rows, values(strip)),
+        run=run, results=results_table(rows, values(rosedge), rosedge, "rosedge", pending),
+        strip=results_table(strip_rows, values(strip), strip, "strip", pending),
         parameters=parameter_table(rosedge), model=model_table(rosedge),
         st_onset=f"{st.get('onset_ratio', float('nan')):.2f}", st_edge=f"{st.get('bar_edge_excess_pct', float('nan')):.1f}",
         st_dark=f"{st.get('offset_dark_us', float('nan')):.0f}", st_recovery=f"{st.get('offset_recovery_us', float('nan')):.0f}")

@@ -177,14 +177,48 @@ covers the whole row's supply.
 
 ## Mismatch
 
-`make mc` runs the mismatch bench with the extracted strip in the row and five fixed seeds. The last run read a
-time-constant sigma of 2.4 to 5.0% across the sixteen pixels (limit 8%), time-constant means of 18.3 to 19.9 us, and
-an output fixed-pattern sigma of 29.9 to 39.3%, the same figures as the mismatch rows of the signoff run.
+The mismatch bench runs the row with the extracted strip in place and five fixed seeds at tt. In the CI run on a
+clean clone of commit 3b11e83, samples 1, 2, 4 and 5 read a time-constant sigma of 4.0 to 5.4% across the sixteen
+pixels (limit 8%) and means of 18.4 to 20.1 us. Sample 3 gives no value: pixels 4 and 6 clamp at zero in uniform
+light at 30 nA, so their outputs carry no decay. Before the H units went to twelve 0.45u segments (H path section),
+all five samples read 2.4 to 5.0%. That change cut the H stacks' gate area from 1.25 to 0.70 um2 and moved every
+later device's draw, so the earlier pass was partly the luck of its draws. tau_sigma stays listed in signoff/pending
+as missed, with the records below.
+
+The operating point of sample 3 at tt and 30 nA, from zero-volt sense sources in a copy of the cells (op only), shows
+the cause. Pixel 4's a*H sink carries 22.2 nA against 15.5 and 13.8 nA in its two H diodes, 1.51 times half their
+sum. Pixel 6's sink carries 1.23 times half of its H diodes, and its L is 12.7 nA, 0.42 of its input, because its
+PH2 shift copy carries 1.30 nA against 0.91 nA in its diode. The two sums come to -0.8 and -2.2 nA, which the clamp
+supplies. Across ten schematic pixels of that sample, the a*H sink against half its H diodes spreads by about 23%,
+the k*L sink against its diode by 11%, and L against 0.3 of the input by 21%. In a bench of 60 pairs (seed 11), one
+pair of NMOS units at 15 nA mismatches by 13%, and a single 1.2u/1u device does the same. At 30 nA the sum is 8 nA
+and its sigma about 2.7 nA, so the least of the 80 pixels in five samples sits near zero. PMOS devices of four times
+their area, in PH2 or in the photo-input mirror, moved the dump currents by at most 5 nA (1 nA of sum) and left
+pixels 4 and 6 at zero.
+
+Four attempts were recorded on copies of the cells, seed 3 at tt. The strip's extracted pixels kept their sizes, and
+widths alone were changed, so each device kept its draw:
+
+1. H units with 0.18u and with 0.26u segments (stack area 1.4 and 2 times): pixel 4 read 0.02 and 2.8 nA at its
+   dump pin, and pixel 6 stayed at zero (op).
+2. Every NMOS unit at twice its width: pixel 4 read 10.9 nA and pixel 6 stayed at zero (op). The transient gave no
+   tau_sigma_pct, with an output pattern of 44.4%.
+3. Every NMOS unit of the pixel at four times its width: pixels 4 and 6 read 23.5 and 7.3 nA (op). In the transient,
+   pixel 6's two tau fits still disagreed by more than 2%, so sample 3 gave no value. Samples 1, 2, 4 and 5 read 3.7
+   to 5.2%, with output patterns of 21.9 to 34.9%.
+4. a = 0.4, the a*H sink at 0.8 of a unit's width: pixel 6 stayed at zero, its L still 42% high (op).
+
+Units of four times the area don't fit the pixel's present floorplan, and the H units can't grow without slowing
+the H path past its budget. For every pixel of five samples to read, the sum's sigma must come down to about a
+quarter of its 8 nA at 30 nA. That takes either a pixel with several times the matched NMOS area and a floorplan of
+its own, or a larger settled fraction than 1 - a - k = 0.2. The onset ratio bounds the second, since the settled
+fraction is its denominator. Attempt 3 shows that area alone, at four times, still leaves one pixel under 2 nA.
 
 ## Output fixed pattern
 
-The stretch row asks for an output fixed-pattern sigma of 5% at 30 nA. The pixel reads 29.9 to 39.3% over five
-samples (full signoff run). At 30 nA the output is 0.2 of the input, so every sink error counts five times. As one
+The stretch row asks for an output fixed-pattern sigma of 5% at 30 nA. The pixel reads 29.9 to 51.8% over five
+samples (CI run on a clean clone of commit 3b11e83); before the H units went to twelve 0.45u segments it read 29.9 to
+39.3%, and the attempt below was made then. At 30 nA the output is 0.2 of the input, so every sink error counts five times. As one
 recorded attempt, every self-cascode unit was built with four times the gate area at the same W/L (32 segments of
 1.2u/0.13u under a 2.4u/1u top) in a copy of the cells, and the mismatch bench was run on the schematic with the same
 five seeds. The pattern fell to 16.4 to 23.5%, and tau_sigma read 2.8 to 4.9%. Splitting the variance between the
