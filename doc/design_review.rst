@@ -211,3 +211,13 @@ and corner as given.
        design notes hold their figures. A pixel with several times the matched NMOS area, on a floorplan of its own,
        is the way the notes give.
      - mismatch bench (tau_sigma and fpn_stretch), five fixed seeds
+   * - 26
+     - At ss_cold pixel 7, the dark pixel beside the edge on the drawn strip, reads -6.7 nA on the bus. An NMOS dump
+       switch leaves a deselected pixel's steering node near 0.85 V, and a dark pixel's node then comes down to the
+       bus through the bus switch alone, near threshold at ss_cold, with 9.2 fF of wiring on the strip; it takes
+       about 0.5 us against a 320 ns window.
+     - low
+     - None yet, and no remedy was run. A pass gate with a PMOS or a dump pin held near the bus's level would keep
+       the node from swinging, and a longer dwell shrinks the error, which decays through the window; the datasheet
+       lists it under its limits of use.
+     - main bench at ss_cold (ipix7_na), and a rerun of its deck that saves the steering nodes

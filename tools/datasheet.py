@@ -250,6 +250,15 @@ def parameter_table(folder):
     return "\n".join(lines)
 
 
+def dark_pixel(folder):
+    """Pixel 7's scanned output at ss_cold, the dark pixel beside the edge on the drawn strip."""
+    found = dict(bench_figures(folder, "main", "ss_cold"))
+    if "ipix7_na" not in found:
+        PROBLEMS.append("main bench at ss_cold: no ipix7_na")
+        return float("nan")
+    return found["ipix7_na"]
+
+
 def spacetime_figures():
     path = DOC / "spacetime.txt"
     if not path.exists():
@@ -349,9 +358,12 @@ Pixels 7 to 9 are drawn as one strip at a 40 um pitch; each pixel is 40 um by 50
 - The output fixed-pattern sigma across the row at 30 nA is listed in the table against its stretch limit of
   5%. It is set by the mismatch of the NMOS units, which count five times at the output, and calls for a
   trim or an offline correction where an application needs a flat response.
-- The same mismatch can take a pixel's sum below zero in uniform light: in one of the five fixed-seed samples,
-  two pixels rest at zero at 30 nA, and the time-constant sigma of that sample can't be read (the table lists
-  the row as missed).
+- The same mismatch can take a pixel's sum below zero in uniform light. Such a pixel rests at zero and its
+  time constant can't be read from its output; the time-constant sigma row above names the samples where
+  that happened.
+- A dark pixel selected onto the bus first brings its steering node down to the bus's level through its bus
+  switch alone, which is slow at ss_cold on the drawn strip: there the dark pixel beside the edge reads
+  {dark_pixel} nA in the main bench's 320 ns window (design notes, section "Dark pixels on the bus").
 - rst_n of the sequencer is asynchronous and must be released while run is low, which the flow's constraints
   assume.
 - The model's accuracy is the one found in the model table above; it has no mismatch and no input or H-path
@@ -380,6 +392,7 @@ def main():
         run=run, results=results_table(rows, values(rosedge), rosedge, "rosedge", pending),
         strip=results_table(strip_rows, values(strip), strip, "strip", pending),
         parameters=parameter_table(rosedge), model=model_table(rosedge),
+        dark_pixel=f"{dark_pixel(rosedge):.1f}",
         st_onset=f"{st.get('onset_ratio', float('nan')):.2f}", st_edge=f"{st.get('bar_edge_excess_pct', float('nan')):.1f}",
         st_dark=f"{st.get('offset_dark_us', float('nan')):.0f}", st_recovery=f"{st.get('offset_recovery_us', float('nan')):.0f}")
     if PROBLEMS:

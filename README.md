@@ -9,9 +9,11 @@ PH2 is a log-domain low-pass whose time constant is C n UT / I0. I0 is mirrored 
 reference, where I_ref = n UT ln 8 / R, so n and UT cancel and the time constant is M R C / ln 8. It rests on a kit
 rppd resistor, a cap_cmim and a mirror ratio, and it is the same at 3 nA and at 300 nA of light.
 
-Every NMOS diode and mirror of the pixel is one self-cascode unit: a stack of sixteen minimum-length segments, which
-has the kit's short-channel threshold and so stays in weak-inversion saturation at 3 nA and 85 C, under a long top
-device that holds the stack's drain at the diode's level. The readout's gain of 5, a = 0.5 and the PH2 weight k are
+Every NMOS diode and mirror of the pixel is one self-cascode unit: a stack of minimum-length segments, which has the
+kit's short-channel threshold and so stays in weak-inversion saturation at 3 nA and 85 C, under a long top device
+that holds the stack's drain at the diode's level. The units are sixteen 0.6u segments, except the three on the H
+path (the two H diodes and the a*H sink), which are twelve 0.45u segments so that their gate overlaps keep h_gate
+fast. The readout's gain of 5, a = 0.5 and the PH2 weight k are
 then mirror ratios that hold from 3 to 300 nA at every corner. Pixels 7 to 9 are drawn as one strip at a 40 um pitch,
 and every bench of the row runs with the strip's extracted netlist in place.
 
@@ -47,12 +49,15 @@ vdd or a column-parallel readout can use.
 
 ## Results
 
-All figures below come from the last CI run (`.ci/run` on a clean clone). It made one whole `signoff run` of
-signoff/rosedge.toml, in which every bench of the row reads the extracted netlist of the drawn strip (pixels 7 to 9),
-and one of signoff/strip.toml for the strip alone. Power is read on row_schematic, sixteen schematic pixels, as the
-specification asks, and the readout bench reads pixel 6, a schematic pixel beside the strip, because device currents
-can't be probed on an extracted netlist. Corners: tt (1.2 V, 27 C), ss_cold (1.08 V, -10 C, slow passives), ff_hot
-(1.32 V, 85 C, fast passives). The mismatch rows are five fixed-seed samples at tt.
+All figures below come from one CI run, `.ci/run` on a clean clone of commit 2e7b154 with the shared folder beside
+it. It made one whole `signoff run` of signoff/rosedge.toml, in which every bench of the row reads the extracted
+netlist of the drawn strip (pixels 7 to 9), and one of signoff/strip.toml for the strip alone. Power is read on
+row_schematic, sixteen schematic pixels, as the specification asks, and the readout bench reads pixel 6, a schematic
+pixel beside the strip, because device currents can't be probed on an extracted netlist. signoff's own table calls
+every row of signoff/rosedge.toml "on the schematic", its term for a configuration of kind models. Corners: tt
+(1.2 V, 27 C), ss_cold (1.08 V, -10 C, slow passives), ff_hot (1.32 V, 85 C, fast passives). The mismatch rows are
+five fixed-seed samples at tt. doc/datasheet.md, written by `make datasheet` from the same run, has the same figures
+with the model's parameters, its plots and the limits of use.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -60,26 +65,35 @@ can't be probed on an extracted netlist. Corners: tt (1.2 V, 27 C), ss_cold (1.0
 | Least time constant, 3 to 300 nA | 12 us or more | 19.23 us | 23.77 us | 14.82 us | extracted strip | met |
 | Largest time constant, 3 to 300 nA | 30 us or less | 20.02 us | 24.41 us | 15.62 us | extracted strip | met |
 | Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.041 | 1.027 | 1.054 | extracted strip | met |
-| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.39 | 2.36 | 2.52 | extracted strip | met |
+| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.39 | 2.36 | 2.53 | extracted strip | met |
 | Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 62.9% | 63.9% | 64.0% | extracted strip | met |
-| Edge excess, scanned through the sequencer and bus | 20% or more | 64.3% | 64.0% | 65.1% | extracted strip | met |
-| Time-constant sigma across sixteen pixels | 8% or less | 2.4 to 5.0% | | | extracted strip | met |
-| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 29.9 to 39.3% | | | extracted strip | missed, listed in signoff/pending |
+| Edge excess, scanned through the sequencer and bus | 20% or more | 63.7% | 63.9% | 63.8% | extracted strip | met |
+| Time-constant sigma across sixteen pixels | 8% or less | 4.0 to 5.4% in samples 1, 2, 4, 5; no value in sample 3 | | | extracted strip | missed, listed in signoff/pending |
+| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 29.9 to 51.8% | | | extracted strip | missed, listed in signoff/pending |
 | Supply power at 30 nA, whole row | 15 uW or less | 4.44 uW | | | schematic | met |
+| Model time constant against the extracted strip, 30 nA | 10% or less | 4.3% | 3.9% | 4.5% | model and extracted strip | met |
 | Bias settling after a 1 us and a 1 ms ramp, 3 and 300 nA | 100 us or less | 3.7 us | 3.9 us | 3.0 us | extracted strip | met |
+| Reference conducting after each ramp, V(R) over UT ln 8 | 1.15 to 1.7 | 1.24 | 1.21 | 1.30 | extracted strip | met |
 | Bias loop gain | 0.7 or less | 0.319 | 0.321 | 0.287 | extracted strip | met |
+| Sequencer bench: mismatches, unknown outputs after reset, checked cycles | 0, 0, 1000 or more | 0, 0, 7263 | | | RTL in Icarus | met |
+| Sequencer flow at 20 ns, 5% derate: setup and hold slack | 0 ns or more | 9.006 ns, 0.122 ns | | | stock OpenROAD flow, slow and fast Liberty | met |
+| Sequencer flow: routing violations, kit DRC errors | 0 | 0, 0 | | | stock OpenROAD flow | met |
 | Readout gain, 3 to 300 nA (own row) | 4.5 to 5.5 | 5.005 to 5.010 | 4.999 to 5.003 | 5.013 to 5.035 | schematic pixel 6 | met |
-| a, 3 to 300 nA (own row) | 0.45 to 0.55 | 0.500 to 0.501 | 0.500 to 0.501 | 0.500 to 0.503 | schematic pixel 6 | met |
+| a, 3 to 300 nA (own row) | 0.45 to 0.55 | 0.500 to 0.501 | 0.500 to 0.501 | 0.500 to 0.504 | schematic pixel 6 | met |
 | k, 3 to 300 nA (own row) | 0.27 to 0.33 | 0.284 to 0.286 | 0.276 to 0.280 | 0.294 to 0.321 | schematic pixel 6 | met |
 | Least NMOS diode gate at 3 nA (own row) | 4 UT or more | 11.9 UT | 18.2 UT | 6.1 UT | schematic pixel 6 | met |
 | Least self-cascode inner node (own row) | 3.5 UT or more | 8.5 UT | 9.9 UT | 5.7 UT | schematic pixel 6 | met |
 | Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 96.5 us | 120.3 us | 72.4 us | extracted strip | missed, listed in signoff/pending |
-| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.86 us | 24.33 us | 15.45 us | extracted strip | met |
+| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.85 us | 24.33 us | 15.45 us | extracted strip | met |
 
+In mismatch sample 3, pixels 4 and 6 rest at zero in uniform light at 30 nA, so their time constants can't be read
+and the sample gives no value; the design notes give their operating point, four recorded attempts and the analysis.
+At ss_cold the dark pixel beside the edge, pixel 7 on the drawn strip, reads -6.7 nA on the bus, because its steering
+node comes down to the bus's level slowly through the bus switch alone (design notes, "Dark pixels on the bus").
 The strip passes the kit's KLayout DRC with no error and matches its schematic in LVS. Its pixel is 40 um by 50 um,
 and extraction adds 26 fF of wiring to each PH2 state node, which puts the strip's time constant 4.2 to 4.8% above
-the schematic's. The model's agreement with the extracted strip, the sequencer's own bench and its OpenROAD flow, and
-the datasheet are not built yet. signoff/pending lists these and every other open item with its reason.
+the schematic's. The four planted faults (one in the layout script, two in circuits, one in the sequencer's RTL) are
+each caught in the same run. signoff/pending lists every open item with its reason.
 
 ## Use
 
@@ -122,7 +136,7 @@ it can and runs `make check`.
 
 ## CI
 
-CI runs `.ci/run` on a fresh clone. The last whole run on 8 cores took 1162 s of wall time (about 19 minutes), pytest,
-the strip's DRC, LVS, extraction and bench, and both signoff runs with their planted faults. The longest single
-simulation, the main bench, took about 13 minutes of wall time at each corner with the other benches running beside
-it, against a budget of ten CPU minutes, which is listed in signoff/pending.
+CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 2e7b154, on 8 cores, took 839 s of wall time
+(about 14 minutes): pytest, the strip's DRC, LVS, extraction and bench, both signoff runs with their planted faults,
+the model bench, the sequencer's bench and its flow. The longest single simulation, the main bench, took about five
+minutes of wall time at each corner with the other benches running beside it.

@@ -257,9 +257,20 @@ falls well below vcg, so in the stepdown it no longer holds the node up (see Ste
 
 ## Dark pixels on the bus
 
-At ss_cold the dim pixels beside the edge read zero, which is correct, since their sum is negative. The main bench's
-post refused any non-positive bus current as a sign slip. It now asks that only the two pixels of the figure be
-positive.
+At ss_cold the dim pixels beside the edge have a negative sum and no output. The main bench's post refused any
+non-positive bus current as a sign slip. It now asks that only the two pixels of the figure be positive.
+
+In the CI run on a clean clone of commit 2e7b154, pixel 7, the dark pixel next to the edge and the first of the
+drawn strip, read -6.7 nA on the bus at ss_cold, while the dark schematic pixels 5 and 6 read -0.07 nA. A rerun of
+that bench's deck, saving the steering nodes, shows the cause. The dump switch is an NMOS with its gate at vddd, so
+a deselected pixel's steering node rests near 0.85 V at 1.08 V, not at vdd. Once selected, a dark pixel's copies
+carry nothing, and the node comes down to the bus's 0.6 V through the bus switch alone, whose gate is only 0.48 V
+above its source and near threshold at ss_cold. On the drawn strip the node has 9.2 fF of wiring besides its
+devices, about four times a schematic pixel's, so it takes about 0.5 us, and pushes 12 nA decaying to 6 nA into
+the bus over a 320 ns window. Pixels with light pull their nodes down with their own current, and the edge rows,
+read on pixels 8 and 15, are not moved. Not mended, and no remedy was run: a pass gate with a PMOS or a dump pin held
+near the bus's level would keep the node from swinging, and since the error decays through the window (12 nA at its
+start, 5.7 nA at its end) a longer dwell at ss_cold shrinks it. The datasheet lists it under its limits of use.
 
 ## Bias block
 
