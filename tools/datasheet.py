@@ -91,18 +91,18 @@ def source_of(name):
 PROBLEMS = []
 
 
-def pending_rows():
-    """The open items of signoff/pending, key to reason."""
-    rows = {}
-    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
-        key, _, reason = line.strip().partition(" ")
-        if key and not key.startswith("#"):
-            rows[key] = reason.strip()
-    return rows
+def pending_keys():
+    """The keys of the open items in signoff/pending."""
+    lines = (ROOT / "signoff" / "pending").read_text().splitlines()
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
 
 
 def corner_of(run_folder):
-    return next(corner for corner in sorted(CORNERS, key=len, reverse=True) if run_folder.startswith(corner))
+    for corner in sorted(CORNERS, key=len, reverse=True):
+        if run_folder.startswith(corner):
+            return corner
+    PROBLEMS.append(f"run folder {run_folder} names no corner")
+    return run_folder
 
 
 def printed_by_runs(folder, figure):
@@ -381,7 +381,7 @@ def main():
 
     rows = spec_rows(ROOT / "signoff" / "rosedge.limits.toml") | spec_rows(ROOT / "signoff" / "rosedge.toml")
     strip_rows = spec_rows(ROOT / "signoff" / "strip.limits.toml")
-    pending = pending_rows()
+    pending = pending_keys()
     # the plots go to a scratch folder and reach doc/ only with the datasheet
     scratch = Path(tempfile.mkdtemp(prefix="datasheet-"))
     plots = {"datasheet_tau.png": plot_tau, "datasheet_onset.png": plot_onset, "datasheet_edge.png": plot_edge}
