@@ -57,7 +57,7 @@ SIGNOFF_OUT ?= build/signoff
 RUN ?= the last signoff runs in this tree
 .PHONY: datasheet
 datasheet: $(PLOT_PYTHON)
-	$(PLOT_PYTHON) tools/datasheet.py $(SIGNOFF_OUT) "$(RUN)"
+	$(PLOT_PYTHON) -m tools.datasheet $(SIGNOFF_OUT) "$(RUN)"
 
 clean:
 	rm -rf build

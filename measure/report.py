@@ -2,12 +2,15 @@
 
 import math
 import os
+import re
 import sys
 from contextlib import contextmanager
 from pathlib import Path
 
 from . import MeasureError
 from .waveform import read_table
+
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def run_folder():
@@ -40,6 +43,19 @@ def attempt(function, *args, **kwargs):
 
 def scaled(value, factor):
     return None if value is None else value * factor
+
+
+def printed(text):
+    """Every 'name = number' line of a log as run() prints it, in order, as (name, value); 'failed' is left out."""
+    values = []
+    for line in text.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values.append((match[1], float(match[2])))
+            except ValueError:
+                pass
+    return values
 
 
 def run(bench, measure):

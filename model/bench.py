@@ -16,7 +16,7 @@ import numpy as np
 from measure import MeasureError
 from measure.fit import edge_time, time_constant
 from measure.metrics import edge_excess_pct, onset_ratio
-from measure.report import run
+from measure.report import printed, run
 from measure.waveform import read_table
 
 ROOT = Path.cwd()
@@ -30,7 +30,6 @@ FAR_PIXEL = 15
 FIT_PIXEL = 8
 LAMBDA_SOURCE = 8
 LAMBDA_REACH = 4
-VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 TROUBLE = re.compile(r"error|too small|aborted|singular matrix.*failed", re.IGNORECASE)
 
 
@@ -69,15 +68,7 @@ class Simulator:
         if result.returncode != 0 or trouble:
             reason = trouble[0] if trouble else f"exit status {result.returncode}"
             raise MeasureError(f"{name}: ngspice failed ({reason.strip()})")
-        values = {}
-        for line in log.splitlines():
-            match = VALUE.match(line.strip())
-            if match:
-                try:
-                    values[match[1]] = float(match[2])
-                except ValueError:
-                    pass
-        return values
+        return dict(printed(log))
 
     def table(self, name):
         return read_table(self.folder / name)

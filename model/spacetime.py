@@ -15,8 +15,9 @@ import numpy as np
 
 from measure import MeasureError
 from measure.metrics import onset_ratio
+from measure.report import printed
 from measure.waveform import read_table
-from .bench import MODEL_OSDI, VALUE
+from .bench import MODEL_OSDI
 
 PIXELS = 64
 BAR = range(29, 35)
@@ -28,14 +29,10 @@ MODEL_PARAMETERS = ("tau", "a", "k", "is", "gain", "lambda", "copy_ph1", "copy_d
 
 
 def fitted_parameters(log):
-    printed = {}
-    for line in Path(log).read_text().splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            printed[match[1]] = float(match[2])
+    found = dict(printed(Path(log).read_text()))
     try:
-        values = {"tau": printed["tau_block_us"] * 1e-6, "is": printed["is_na"] * 1e-9}
-        values |= {name: printed[name] for name in MODEL_PARAMETERS if name not in values}
+        values = {"tau": found["tau_block_us"] * 1e-6, "is": found["is_na"] * 1e-9}
+        values |= {name: found[name] for name in MODEL_PARAMETERS if name not in values}
     except KeyError as missing:
         raise MeasureError(f"{log}: the model bench printed no {missing}") from None
     return values

@@ -1,13 +1,12 @@
 """Write doc/datasheet.md and its plots from the last signoff runs and the space-time record.
 
-Usage: python tools/datasheet.py SIGNOFF_FOLDER RUN_LABEL
+Usage: python -m tools.datasheet SIGNOFF_FOLDER RUN_LABEL (from the project's root)
 
 SIGNOFF_FOLDER holds rosedge/ and strip/ as `signoff run` leaves them (report.json, spec/values.csv and each
 bench's run folders). RUN_LABEL names the run in the datasheet, for example the CI run and its commit.
 """
 
 import csv
-import re
 import shutil
 import sys
 import tempfile
@@ -16,11 +15,14 @@ from pathlib import Path
 
 import numpy as np
 
+from measure import MeasureError
+from measure.report import printed
+from measure.waveform import read_table
+
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LEVELS = ("3n", "10n", "30n", "100n", "300n")
-VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 # Where each row is read. Every bench of the row runs the transistor row with the extracted strip as
 # pixels 7 to 9, except the ones listed here.
@@ -33,19 +35,6 @@ SOURCES = {
 }
 SCAN_SOURCE = "RTL in Icarus"
 FLOW_SOURCE = "sequencer through the stock flow"
-
-
-def printed(path):
-    """Every 'name = number' line of a log, in order, as (name, value)."""
-    values = []
-    for line in Path(path).read_text().splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            try:
-                values.append((match[1], float(match[2])))
-            except ValueError:
-                pass
-    return values
 
 
 def spec_rows(path):
@@ -113,7 +102,7 @@ def printed_by_runs(folder, figure):
     if not logs:
         PROBLEMS.append(f"bench {bench} left no post.log under {folder / 'spec' / bench}")
     for log in logs:
-        numbers = [value for key, value in printed(log) if key == name]
+        numbers = [value for key, value in printed(log.read_text()) if key == name]
         if numbers:
             found.setdefault(corner_of(log.parent.name), []).extend(numbers)
         else:
@@ -149,7 +138,7 @@ def bench_figures(folder, bench, corner, log="post.log"):
     if not path.exists():
         PROBLEMS.append(f"there is no {path}")
         return []
-    return printed(path)
+    return printed(path.read_text())
 
 
 def finish(figure, axes, title, path):
@@ -182,22 +171,15 @@ def plot_tau(folder, path):
     finish(figure, axes, "Time constant, mean of pixels 7 to 9 (extracted strip)", path)
 
 
-def read_dat(path):
-    lines = Path(path).read_text().split("\n")
-    names = lines[0].split()
-    data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
-    return {name: data[:, k] for k, name in enumerate(names)}
-
-
 def plot_onset(folder, path):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=110)
     for corner in CORNERS:
-        dat = folder / "spec" / "onset" / corner / "onset.dat"
-        if not dat.exists():
-            PROBLEMS.append(f"there is no {dat}")
+        try:
+            record = read_table(folder / "spec" / "onset" / corner / "onset.dat")
+        except MeasureError as error:
+            PROBLEMS.append(str(error))
             continue
-        record = read_dat(dat)
         axes.plot(record["time"] * 1e6, record["ipix8"] * 1e9, label=corner)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("pixel 8 output (nA)")
@@ -264,7 +246,7 @@ def spacetime_figures():
     if not path.exists():
         PROBLEMS.append(f"there is no {path}; run make spacetime")
         return {}
-    figures = dict(printed(path))
+    figures = dict(printed(path.read_text()))
     for name in ("onset_ratio", "bar_edge_excess_pct", "offset_dark_us", "offset_recovery_us"):
         if name not in figures:
             PROBLEMS.append(f"{path} has no {name}")
