@@ -91,8 +91,8 @@ and the sample gives no value; the design notes give their operating point, four
 At ss_cold the dark pixel beside the edge, pixel 7 on the drawn strip, reads -6.7 nA on the bus, because its steering
 node comes down to the bus's level slowly through the bus switch alone (design notes, "Dark pixels on the bus").
 The strip passes the kit's KLayout DRC with no error and matches its schematic in LVS. Its pixel is 40 um by 50 um,
-and extraction adds 26 fF of wiring to each PH2 state node, which puts the strip's time constant 4.2 to 4.8% above
-the schematic's. The four planted faults (one in the layout script, two in circuits, one in the sequencer's RTL) are
+and extraction adds 26 fF of wiring to each PH2 state node, which puts the time constant at tt 4.4% above the
+schematic strip's (design notes, "Extracted strip against its schematic"). The four planted faults (one in the layout script, two in circuits, one in the sequencer's RTL) are
 each caught in the same run. signoff/pending lists every open item with its reason.
 
 ## Use
