@@ -26,7 +26,8 @@ foreach level 3n 30n 300n
   let input_na = @n.xlit.xrow.xp6.xph2.xflipdiode.xtop.nsg13_lv_nmos[ids] * 1e9
   let h_na = (@n.xlit.xrow.xp6.xdiff.xhdiode1.xtop.nsg13_lv_nmos[ids] + @n.xlit.xrow.xp6.xdiff.xhdiode2.xtop.nsg13_lv_nmos[ids]) * 1e9
   let gain = -i(vdump6) * 1e9 / ph1_na
-  let a = @n.xlit.xrow.xp6.xph1.xsinkh.xtop.nsg13_lv_nmos[ids] * 1e9 / h_na
+  * the diffusor takes two copies of the input, so its H diodes carry twice H
+  let a = @n.xlit.xrow.xp6.xph1.xsinkh.xtop.nsg13_lv_nmos[ids] * 1e9 / (h_na / 2)
   let k = @n.xlit.xrow.xp6.xph1.xsinkl.xtop.nsg13_lv_nmos[ids] * 1e9 / input_na
   print gain a k ph1_na input_na h_na
 

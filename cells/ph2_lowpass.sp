@@ -1,26 +1,45 @@
 * ph2_lowpass: class-A log-domain low-pass, tau = C n UT / I0
 
-* self-cascode NMOS unit of the mirrors and the k*L diode, the same as the sinks in PH1
+* Self-cascode NMOS unit of the flip and shift mirrors and of the k*L diode, the same as the k*L sink in
+* PH1: twice the width and twice the segments of the pixel's 0.6u units, so the same W/L and diode voltage
+* with four times their gate area. These mirrors carry I0 or the slow L, or feed the 20 us loop, so their
+* capacitance costs no speed, and their mismatch sets most of the spread of L across the row.
 .subckt ph2_unit drain gate vss
 * long top, four times the stack's W/L, so the inner node holds a few UT at ff_hot
 xtop drain gate inner vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
-* sixteen minimum-length segments in one active strip, contacted at the ends only
-xseg1 inner gate s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.2p ps=0 pd=1.88u
-xseg2 s1 gate s2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg3 s2 gate s3 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg4 s3 gate s4 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg5 s4 gate s5 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg6 s5 gate s6 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg7 s6 gate s7 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg8 s7 gate s8 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg9 s8 gate s9 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg10 s9 gate s10 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg11 s10 gate s11 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg12 s11 gate s12 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg13 s12 gate s13 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg14 s13 gate s14 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg15 s14 gate s15 vss sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.054p ps=0 pd=0
-xseg16 s15 gate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.054p ps=1.88u pd=0
+* thirty-two minimum-length 1.2u segments in one active strip, contacted at the ends only
+xseg1 inner gate s1 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.408p ps=0 pd=3.08u
+xseg2 s1 gate s2 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg3 s2 gate s3 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg4 s3 gate s4 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg5 s4 gate s5 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg6 s5 gate s6 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg7 s6 gate s7 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg8 s7 gate s8 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg9 s8 gate s9 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg10 s9 gate s10 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg11 s10 gate s11 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg12 s11 gate s12 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg13 s12 gate s13 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg14 s13 gate s14 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg15 s14 gate s15 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg16 s15 gate s16 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg17 s16 gate s17 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg18 s17 gate s18 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg19 s18 gate s19 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg20 s19 gate s20 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg21 s20 gate s21 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg22 s21 gate s22 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg23 s22 gate s23 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg24 s23 gate s24 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg25 s24 gate s25 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg26 s25 gate s26 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg27 s26 gate s27 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg28 s27 gate s28 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg29 s28 gate s29 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg30 s29 gate s30 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg31 s30 gate s31 vss sg13_lv_nmos w=1.2u l=0.13u as=0.108p ad=0.108p ps=0 pd=0
+xseg32 s31 gate vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.108p ps=3.08u pd=0
 .ends ph2_unit
 
 .subckt ph2_lowpass in l_gate vtau vdd vss

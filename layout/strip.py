@@ -12,20 +12,27 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # sizes, um
 UNIT_STACK_W, UNIT_STACK_L, UNIT_SEGMENTS = 0.6, 0.13, 16
-H_STACK_W, H_SEGMENTS = 0.45, 12     # units on h_gate, fewer gate overlaps
+LONG_STACK = (1.2, 32)               # flip, shift and k*L units: twice the width and the segments
+H_STACK = (0.6, 32)                  # H group: the a*H sink chains 32 segments, each diode is an upper half
 UNIT_TOP_W, UNIT_TOP_L = 1.2, 1.0
 PHOTO_W, PHOTO_L = 3.0, 1.5          # two fingers of each 6u/1.5u photo-input device
+PHOTO_ROW = 4.6                      # row pitch of the photo-input mirror
 INPUT_W, STATE_W, LOOP_L = 0.32, 0.3, 8.0
 SHIFT_W = 2.0                        # shift and charge transistors
 UNIT_I_W, UNIT_I_L = 1.0, 4.0        # I0 and I_s units
 CG_W, CG_L = 4.0, 1.0
-LINK_W, LINK_L = 0.9, 0.8
-VERT_W, VERT_L = 1.0, 1.0
+LINK_W, LINK_L = 1.8, 0.8                # the network carries two copies of the input
+VERT_W, VERT_L = 2.0, 1.0
 CLAMP_W, SWITCH_W, INVN_W, INVP_W, SHORT_L = 0.3, 0.5, 0.3, 0.6, 0.13
 CAP_SIDE = 18.26
 LOOP_LEFT = 3.4                      # left dummy of the PH2 row, clear of the vertical transistor
 
 PITCH = 40.0
+PHOTO_LEFT = 22.2                    # photo-input mirror, right of the k*L group
+PD_X = 31.2                          # the photo gate straps reach the pd track here, clear of the drain stubs
+PHOTO_VDD = 39.3                     # the photo rows' source rails reach the vdd track here
+SMALL_LEFT = 25.0                    # clamp, select switches, inverter and common gate, right of the units
+LOWER_VSS_X, VSS_RISER_X = 13.95, 13.0   # the lower vss rail reaches C1 between the readout and k*L groups
 PIXELS = (7, 8, 9)
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "m2": (10, 0), "psd": (14, 0),
@@ -176,8 +183,9 @@ class Pixel(Canvas):
     def unit_group(self, x, y, columns, gate, up=1, tied=False, stack=(UNIT_STACK_W, UNIT_SEGMENTS)):
         """Columns from x (left edge of the first stack); y is the source end and the columns grow up (1) or
         down (-1). A column is the drain net of a whole unit, or a pair (upper, lower) of half units cut in
-        the gap after the eighth segment: upper is (drain, middle) for the half under the top device, lower
-        the middle net of the half on the source strap, and either may be None. In a tied group the diode
+        the gap after the middle segment: upper is (drain, middle) for the half under the top device, lower
+        the middle net of the half on the source strap, and either may be None. An upper half whose middle is
+        vss and has no lower half is a unit of half the group's segments, sourced on Metal1. In a tied group the diode
         columns reach the nearest gate spine on Metal1, and the spine pads get no Via1 and no terminal; their
         centres are kept in spines. stack is the width and segment count of the group's stacks. Returns the
         group's extent.
@@ -219,7 +227,11 @@ class Pixel(Canvas):
             for net, offset in ((lower, level["lower_end"] + 0.19), (upper and upper[1], level["upper_start"] - 0.19)):
                 if net and not isinstance(spec, str):
                     self.cont(centre, at(offset))
-                    middles.setdefault(net, []).append((centre, at(offset)))
+                    if net == "vss":
+                        # an upper half with no lower half: its middle end runs on Metal1 to the source strap
+                        self.rect("m1", centre - 0.13, at(0.02), centre + 0.13, at(offset - up * 0.13))
+                    else:
+                        middles.setdefault(net, []).append((centre, at(offset)))
 
         for low, high in level["lines"]:
             self.rect("poly", left, at(low), right, at(high))
@@ -243,7 +255,7 @@ class Pixel(Canvas):
             self.cont(centre, at(level["end"] - 0.15))
             self.rect("m1", centre - 0.13, at(level["end"] - 0.28), centre + 0.13, at(level["end"] - 0.02))
             self.rect("m1", centre - 0.1, at(0.02), centre + 0.1, at(level["end"] - 0.02))
-            tab = centre + outward * 0.52
+            tab = centre + outward * (stack_w / 2 + 0.22)
             self.rect("poly", tab, at(middle - 0.15), centre, at(middle + 0.15))
             self.square("poly", tab, at(middle), 0.30)
             self.cont(tab, at(middle))
@@ -339,16 +351,18 @@ class Pixel(Canvas):
         return trouble
 
 
-# Rows of the pixel from the bottom: vss rail, units facing up, channel C1, units facing down (under the
-# capacitor on the left; photo-input mirror, switches and small wells on the right), channel C2, the row of
-# 8u PMOS fingers with the vdd rail above it, channel C3, and the wells of the loop's shift and charge
-# transistors. Each row of units reaches C1 from its own side, so their stubs never cross.
-UNIT_HEIGHT = unit_levels()["end"]
+# Rows of the pixel from the bottom: vss rail, units facing up (the readout and the k*L pair) with the
+# photo-input mirror beside them, channel C1, units facing down (under the capacitor on the left; switches
+# and small wells on the right), channel C2, the row of 8u PMOS fingers with the vdd rail above it,
+# channel C3, and the wells of the loop's shift and charge transistors. Each row of units reaches C1 from
+# its own side, so their stubs never cross. Both rows are as tall as a unit of thirty-two segments.
+UNIT_HEIGHT = unit_levels(32)["end"]
 LOWER_SOURCE = 1.3
 LOWER_NETS = ["steer", "pgate", "lgate", "ph1", None, "ph2", "loop", "nshift", "shift"]
 C1 = LOWER_SOURCE + UNIT_HEIGHT + 0.54
 LOWER_TRACKS = {net: C1 + k * TRACK for k, net in enumerate(LOWER_NETS) if net}
-LOWER_TRACKS |= {"pd": C1 - TRACK, "dnode": C1 + len(LOWER_NETS) * TRACK}   # right half only
+# pd runs a track lower, so the photo stubs that end on it keep clear of the switches' stubs above
+LOWER_TRACKS |= {"pd": C1 - 2 * TRACK, "dnode": C1 + len(LOWER_NETS) * TRACK}   # right half only
 UPPER_DRAIN = LOWER_TRACKS["shift"] + 0.54
 UPPER_SOURCE = UPPER_DRAIN + UNIT_HEIGHT
 C2 = UPPER_SOURCE + 1.74
@@ -380,12 +394,15 @@ def draw_pixel(layout):
         return [((a, name + "_a"), name + "_b"), ((b, name + "_b"), name + "_a")]
 
     readout = ["steer", "steer", (("pgate", "ph1_mid"), None), "steer", (None, "ph1_mid"), "steer", "steer"]
-    lower_right = pixel.unit_row(0.2, LOWER_SOURCE, [(readout, "pgate"), (pair("lgate", "ph1", "lpath"), "lgate")])
-    # Half a column to the right of the lower row, so the two rows' drain stubs interleave. The H group's
-    # narrower stacks start 0.15 further right, which keeps its columns' centres and the groups beside it.
-    upper_right = pixel.unit_row(1.1, UPPER_SOURCE, [(["hgate", "ph1", "hgate"], "hgate", (H_STACK_W, H_SEGMENTS)),
-                                                     (pair("ph2", "loop", "flip"), "ph2"),
-                                                     (pair("nshift", "shift", "shift"), "nshift")],
+    lower_right = pixel.unit_row(0.2, LOWER_SOURCE, [(readout, "pgate"),
+                                                     (pair("lgate", "ph1", "lpath"), "lgate", LONG_STACK)])
+    # Half a column to the right of the lower row, so the two rows' drain stubs interleave. The H group puts
+    # the a*H sink, a whole column of thirty-two segments, between its two diodes, each the upper half of a
+    # column, so all three share one centroid.
+    diode = (("hgate", "vss"), None)
+    upper_right = pixel.unit_row(1.1, UPPER_SOURCE, [([diode, "ph1", diode], "hgate", H_STACK),
+                                                     (pair("ph2", "loop", "flip"), "ph2", LONG_STACK),
+                                                     (pair("nshift", "shift", "shift"), "nshift", LONG_STACK)],
                                  up=-1, tied={"hgate"})
 
     # substrate ties and vss rails of the unit rows
@@ -394,14 +411,24 @@ def draw_pixel(layout):
     pixel.rect("m1", 0.2, 1.1, lower_right - 0.15, LOWER_SOURCE + 0.28)
     pixel.ptap(1.0, UPPER_SOURCE + 0.25, upper_right - 1.35)
     pixel.rect("m1", 0.95, UPPER_SOURCE - 0.28, upper_right - 0.15, UPPER_SOURCE + 1.18)
-    # both rails up to the vss track, the lower one between the units and the photo-input well
-    pixel.terminal("vss", 20.9, 0.6)
+    # The upper rail goes up to the vss track. The lower one reaches a piece of track in C1 between the
+    # readout and k*L groups, and a riser takes it to the vss track.
     pixel.terminal("vss", 1.5, UPPER_SOURCE + 0.6)
+    lower_vss = C1 - 3 * TRACK
+    pixel.via(1, LOWER_VSS_X, 0.6)
+    pixel.stub("vss", LOWER_VSS_X, 0.6, lower_vss)
+    pixel.track("vss", lower_vss, VSS_RISER_X - 0.145, LOWER_VSS_X + 0.145)
+    pixel.riser(VSS_RISER_X, lower_vss, UPPER_TRACKS["vss"])
 
-    # photo-input mirror in two rows, common centroid, sources on a Metal1 rail under each row
-    photo = {"a": ("pd", "pd", "vdd"), "b": ("ph1", "pd", "vdd"), "c": ("dnode", "pd", "vdd"), "d": ("ph2", "pd", "vdd")}
-    rows = ((3.6, 21.0, "abcd"), (3.6 + PHOTO_W + 2.7, 22.25, "dcba"))
-    for y, left, order in rows:
+    # Photo-input mirror in three rows of four fingers between dummies, common centroid: the diode a, the
+    # PH1 copy b, the two diffusor copies c and e, and the PH2 copy d, whose two fingers sit in the middle
+    # of the middle row between two more dummies. Sources on a Metal1 rail under each row. Each row sits 0.625 right of the
+    # one below, so the drain stubs of the three rows interleave.
+    photo = {"a": ("pd", "pd", "vdd"), "b": ("ph1", "pd", "vdd"), "c": ("dnode", "pd", "vdd"),
+             "e": ("dnode", "pd", "vdd"), "d": ("ph2", "pd", "vdd")}
+    rows = ((3.6, PHOTO_LEFT, "abce"), (3.6 + PHOTO_ROW, PHOTO_LEFT + 0.625, ".dd."),
+            (3.6 + 2 * PHOTO_ROW, PHOTO_LEFT + 1.25, "ecba"))
+    for row, (y, left, order) in enumerate(rows):
         pads = []
         for k, finger in enumerate(["vdd", *order, "vdd"]):
             x = left + k * 2.5
@@ -410,34 +437,39 @@ def draw_pixel(layout):
             if finger in photo:
                 pads.append(x + 0.34 + PHOTO_L / 2)
         pad_y = y + PHOTO_W + GATE_PAD
-        # one Via1 a row on the gate strap, at an x that no drain stub of either row uses
-        pixel.rect("m1", pads[0], pad_y - 0.16, pads[-1], pad_y + 0.16)
-        pixel.terminal("pd", 27.3, pad_y)
-        right = left + 5 * 2.5 + PHOTO_L + 0.68
+        # one Via1 a row on the gate strap, at an x that no drain stub of any row uses
+        pixel.rect("m1", min(pads[0], PD_X), pad_y - 0.16, max(pads[-1], PD_X), pad_y + 0.16)
+        pixel.terminal("pd", PD_X, pad_y)
+        right = left + (len(order) + 1) * 2.5 + PHOTO_L + 0.68
         pixel.rect("m1", left + 0.07, y - 0.8, right, y - 0.5)
-        pixel.ntap(left, y - 1.9, right - left)
-        pixel.rect("m1", left + 0.3, y - 1.6, left + 0.6, y - 0.5)
+        if row == 0:
+            # one well tie under the first row serves the photo well
+            pixel.ntap(left, y - 1.9, right - left)
+            pixel.rect("m1", left + 0.3, y - 1.6, left + 0.6, y - 0.5)
         pixel.rect("psd", left - 0.18, y - 0.3, right + 0.18, y + PHOTO_W + 0.3)
-        pixel.terminal("vdd", 38.9, y - 0.65)
-        pixel.rect("m1", right, y - 0.8, 39.1, y - 0.5)
+        pixel.terminal("vdd", PHOTO_VDD, y - 0.65)
+        pixel.rect("m1", right, y - 0.8, PHOTO_VDD + 0.2, y - 0.5)
     photo_top = rows[-1][0] + PHOTO_W + 0.31
-    pixel.rect("nwell", 20.69, 1.46, 39.4, photo_top)
+    pixel.rect("nwell", PHOTO_LEFT - 0.31, 1.46, PHOTO_VDD + 0.4, photo_top)
 
     # select switches, inverter and clamp
     small = UPPER_DRAIN + 1.1
-    for x, width, nets in ((22.3, CLAMP_W, ("vdd", "vcg", "ph1")), (24.1, SWITCH_W, ("iout", "sel", "steer")),
-                           (25.9, SWITCH_W, ("idump", "selb", "steer")), (27.7, INVN_W, ("selb", "sel", "vss"))):
+    sx = SMALL_LEFT
+    for x, width, nets in ((sx, CLAMP_W, ("vdd", "vcg", "ph1")), (sx + 1.8, SWITCH_W, ("iout", "sel", "steer")),
+                           (sx + 3.6, SWITCH_W, ("idump", "selb", "steer")), (sx + 5.4, INVN_W, ("selb", "sel", "vss"))):
         pixel.device("nmos", x, small, width, SHORT_L, nets, gate_offset=-0.9)
-    pixel.device("pmos", 31.0, small + 3.4, INVP_W, SHORT_L, ("selb", "sel", "vddd"), gate_offset=-0.9)
-    pixel.ntap(32.3, small + 3.3, 0.8)
-    pixel.terminal("vddd", 32.7, small + 3.69)
-    pixel.rect("nwell", 30.69, small + 3.06, 33.34, small + 4.31)
+    px = sx + 7.1
+    pixel.device("pmos", px, small + 3.4, INVP_W, SHORT_L, ("selb", "sel", "vddd"), gate_offset=-0.9)
+    pixel.ntap(px + 1.3, small + 3.3, 0.8)
+    pixel.terminal("vddd", px + 1.7, small + 3.69)
+    pixel.rect("nwell", px - 0.31, small + 3.06, px + 2.34, small + 4.31)
 
     # common gate in a well of its own, on the summing node
-    pixel.device("pmos", 35.5, small + 1.2, CG_W, CG_L, ("pgate", "vcg", "ph1"), pad=-1)
-    pixel.ntap(37.6, small + 1.6, 0.8)
-    pixel.terminal("ph1", 38.0, small + 1.99)
-    pixel.rect("nwell", 35.19, small + 0.89, 38.64, small + 1.2 + CG_W + 0.31)
+    cg_x, cg_y = sx + 10.4, small + 1.2
+    pixel.device("pmos", cg_x, cg_y, CG_W, CG_L, ("pgate", "vcg", "ph1"), pad=-1)
+    pixel.ntap(cg_x + 2.1, cg_y + 0.4, 0.8)
+    pixel.terminal("ph1", cg_x + 2.5, cg_y + 0.79)
+    pixel.rect("nwell", cg_x - 0.31, cg_y - 0.31, cg_x + 3.14, cg_y + CG_W + 0.31)
 
     # PH2 input diode and state transistor share one row of 8u fingers, dummies at both ends
     pattern = "IISIIISIIISII"
@@ -466,11 +498,15 @@ def draw_pixel(layout):
     # group's left gate spine. One Metal2 strap across C2 is then all of h_gate's wiring, which keeps the
     # H path's settling short. Its source takes the dnode track that runs the whole pixel.
     spine_x, spine_y = pixel.spines["hgate"][0]
-    vert = pixel.device("pmos", spine_x - VERT_L - 0.53, LONG_ROW, VERT_W, VERT_L, ("hgate", "vh", "dnode"),
+    # It sits 0.2 left of the spine, so its drain's Via1 keeps clear of the PH2 row's dummy tie, and a
+    # Metal2 jog joins the Via1 to the strap.
+    vert = pixel.device("pmos", spine_x - VERT_L - 0.73, LONG_ROW, VERT_W, VERT_L, ("hgate", "vh", "dnode"),
                         pad=-1, vias="g")
     pixel.via(1, spine_x, spine_y)
     pixel.via(1, *vert["drain"])
     pixel.strap("hgate", spine_x, spine_y, vert["drain"][1])
+    drain_x, drain_y = vert["drain"]
+    pixel.rect("m2", drain_x - 0.145, drain_y - 0.1, spine_x, drain_y + 0.1)
     pixel.via(1, *vert["source"])
     pixel.stub("dnode", *vert["source"], UPPER_TRACKS["link_right"])
 

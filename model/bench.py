@@ -89,7 +89,8 @@ xpix pd dnode dnode dnode vsm vh vtau vstd vcg low iout dump vdd vddd 0 pixel
 
 BRANCHES = {
     "input": ("xpix.xphoto.xdiode", "pmos"), "copy_ph1": ("xpix.xphoto.xph1", "pmos"),
-    "copy_dif": ("xpix.xphoto.xdif", "pmos"), "copy_ph2": ("xpix.xphoto.xph2", "pmos"),
+    "copy_dif1": ("xpix.xphoto.xdif1", "pmos"), "copy_dif2": ("xpix.xphoto.xdif2", "pmos"),
+    "copy_ph2": ("xpix.xphoto.xph2", "pmos"),
     "hdiode1": ("xpix.xdiff.xhdiode1.xtop", "nmos"), "hdiode2": ("xpix.xdiff.xhdiode2.xtop", "nmos"),
     "sinkh": ("xpix.xph1.xsinkh.xtop", "nmos"), "ldiode": ("xpix.xph2.xlout.xtop", "nmos"),
     "sinkl": ("xpix.xph1.xsinkl.xtop", "nmos"), "istd": ("xpix.xph1.xstd", "pmos"),
@@ -112,7 +113,8 @@ def block_parameters(sim):
 
     parameters = {
         "copy_ph1": dc["copy_ph1"] / dc["input"],
-        "copy_dif": dc["copy_dif"] / dc["input"],
+        # the diffusor takes two copies, so it carries twice the input and a is against that
+        "copy_dif": (dc["copy_dif1"] + dc["copy_dif2"]) / dc["input"],
         "copy_ph2": dc["copy_ph2"] / dc["input"],
         "a": dc["sinkh"] / (dc["hdiode1"] + dc["hdiode2"]),
         "k": dc["sinkl"] / dc["copy_ph2"],

@@ -219,7 +219,8 @@ def model_table(folder):
 
 
 def parameter_table(folder):
-    names = [("tau_block_us", "PH2 time constant (us)"), ("a", "a"), ("k", "k"), ("is_na", "I_s (nA)"),
+    names = [("tau_block_us", "PH2 time constant (us)"), ("copy_dif", "diffusor copies of the input"),
+             ("a", "a, against the H diodes, which carry those copies"), ("k", "k"), ("is_na", "I_s (nA)"),
              ("gain", "readout gain"), ("lambda", "diffusor space constant (pixels)")]
     found = {corner: dict(bench_figures(folder, "model", corner, "command.log")) for corner in CORNERS}
     lines = ["| Parameter | tt | ss_cold | ff_hot |", "|---|---|---|---|"]
