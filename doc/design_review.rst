@@ -168,6 +168,8 @@ and corner as given.
      - The H diodes and the a*H sink are stacks of twelve 0.45u/0.13u segments under the 1.2u/1u top, with the W/L and
        threshold of the other units and about 56% of their overlap. The ratio reads 0.290, 0.282 and 0.290 at tt,
        ss_cold and ff_hot on the extracted strip.
+       Row 25's fix later replaced these units: the diffusor takes two input copies, so two 0.6u H diodes and a
+       32-segment sink settle h_gate within the budget.
      - onset bench (hpath_delay_ratio) at every corner; readout bench (weight_a, diode_gate)
    * - 22
      - The main bench took 13 CPU minutes at tt against the budget of ten for one simulation. Each edge of the 50 MHz
@@ -206,10 +208,12 @@ and corner as given.
        sigma about 2.7 nA, from NMOS unit pairs that mismatch by 13%. The H units of twelve 0.45u segments (row 21)
        cut their gate area and moved the draws; before that all five samples read.
      - high
-     - None yet; tau_sigma is listed in signoff/pending as missed. Four attempts on copies of the cells (longer H
-       segments, every NMOS unit at two and at four times its width, a = 0.4) left sample 3 without a value; the
-       design notes hold their figures. A pixel with several times the matched NMOS area, on a floorplan of its own,
-       is the way the notes give.
+     - Four attempts on copies of the cells (longer H segments, every NMOS unit at two and at four times its width,
+       a = 0.4) left sample 3 without a value. A study of the spread by device group then put it on the NMOS
+       mirrors. The PH2 flip, shift and k*L mirrors, which carry DC or slow currents, became 1.2u units of 32
+       segments (four times the gate area at the same W/L). The diffusor takes two input copies, so its two 0.6u H
+       diodes settle h_gate with twice the current against a 32-segment a*H sink of the same gate area. The strip
+       was redrawn with both unit rows 32 segments tall. Every sample now reads (design notes, "Mismatch").
      - mismatch bench (tau_sigma and fpn_stretch), five fixed seeds
    * - 26
      - At ss_cold pixel 7, the dark pixel beside the edge on the drawn strip, reads -6.7 nA on the bus. An NMOS dump

@@ -81,8 +81,11 @@ def kit_drc(env):
     if not gds.is_file():
         raise FlowError(f"{gds} is missing")
 
-    # Main and extra rules. The block has no metal fill, so the density rules are left out.
-    code = run([sys.executable, deck / "run_drc.py", f"--path={gds}", f"--run_dir={folder}",
+    # Main and extra rules. The block has no metal fill, so the density rules are left out. The deck imports
+    # klayout.db, so it runs in the Python that has it ($PYTHON_EXE on this machine), not the one running this
+    # script: a python3 without the module ends the deck at once and leaves no report.
+    python = env.get("KLAYOUT_PYTHON") or env.get("PYTHON_EXE") or sys.executable
+    code = run([python, deck / "run_drc.py", f"--path={gds}", f"--run_dir={folder}",
                 "--mp=1", f"--density_thr={THREADS}", "--no_density"],
                folder / "run_drc.log", env, accept=(0, 1))
 

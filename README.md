@@ -11,10 +11,12 @@ rppd resistor, a cap_cmim and a mirror ratio, and it is the same at 3 nA and at 
 
 Every NMOS diode and mirror of the pixel is one self-cascode unit: a stack of minimum-length segments, which has the
 kit's short-channel threshold and so stays in weak-inversion saturation at 3 nA and 85 C, under a long top device
-that holds the stack's drain at the diode's level. The units are sixteen 0.6u segments, except the three on the H
-path (the two H diodes and the a*H sink), which are twelve 0.45u segments so that their gate overlaps keep h_gate
-fast. The readout's gain of 5, a = 0.5 and the PH2 weight k are
-then mirror ratios that hold from 3 to 300 nA at every corner. Pixels 7 to 9 are drawn as one strip at a 40 um pitch,
+that holds the stack's drain at the diode's level. The readout, the PH1 diode and the two H diodes are sixteen 0.6u
+segments. The PH2 flip, shift and k*L mirrors, whose capacitance costs no speed, are 32 segments of 1.2u, the same
+W/L with four times the gate area. The diffusor takes two copies of the input, so its H diodes settle h_gate with
+twice the current, and the a*H sink is a chain of 32 of the 0.6u segments, a quarter of the diodes' W/L with as much
+gate area as the pair. The readout's gain of 5, a = 0.5 and the PH2 weight k are then mirror ratios that hold from 3
+to 300 nA at every corner. Pixels 7 to 9 are drawn as one strip at a 40 um pitch,
 and every bench of the row runs with the strip's extracted netlist in place.
 
 ## Block diagram

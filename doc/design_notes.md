@@ -41,7 +41,8 @@ ff_hot (a = 0.70).
 In this kit a long NMOS has a threshold near 0.2 V and a minimum-length one near 0.5 V, so at ff_hot and a few nA a
 long diode sits within a few millivolts of vss. Every NMOS diode and mirror device of the pixel is now a self-cascode
 unit: a stack of sixteen 0.6u/0.13u segments, which behaves as one long device with the short-channel threshold, under
-a 1.2u/1u top with the same gate (the three units on h_gate have twelve 0.45u segments, see H path below). The long
+a 1.2u/1u top with the same gate (the units on h_gate and on the PH2 mirrors were later changed, see H path and
+Mismatch below). The long
 top has the lower threshold, so it holds the stack's drain (the inner node) at 0.18 to 0.28 V whatever the output
 voltage. The order matters. A minimum-length top over a long device leaves the inner node at a few millivolts at
 ff_hot. In isolated runs the unit copies within 1.3% from 1 to 150 nA and 0.3 to 0.9 V of output, and its diode gate
@@ -113,6 +114,11 @@ ff_hot to 93 mV (3 UT). On the extracted strip the ratio is now 0.290 at tt, 0.2
 (onset bench, one corner a run). The stack's gate area falls from 1.25 to 0.70 um2, so the mismatch of a grows by
 about a third.
 
+That cost sample 3 of the mismatch bench its time constant, and the H path was rebuilt again: the diffusor now
+takes two copies of the input, the H diodes are two 0.6u units of sixteen segments, and the a*H sink chains 32 of
+those segments (Mismatch below). The H path delay then reads 0.227 of the photodiode node's at tt on the extracted
+strip (signoff sim of the onset bench).
+
 ## Drawing the strip
 
 The strip is drawn by layout/strip.py from the kit's PCells and hand-drawn stacks. The traps met on the way:
@@ -177,42 +183,59 @@ covers the whole row's supply.
 
 ## Mismatch
 
-The mismatch bench runs the row with the extracted strip in place and five fixed seeds at tt. In the CI run on a
-clean clone of commit 3b11e83, samples 1, 2, 4 and 5 read a time-constant sigma of 4.0 to 5.4% across the sixteen
-pixels (limit 8%) and means of 18.4 to 20.1 us. Sample 3 gives no value: pixels 4 and 6 clamp at zero in uniform
-light at 30 nA, so their outputs carry no decay. Before the H units went to twelve 0.45u segments (H path section),
-all five samples read 2.4 to 5.0%. That change cut the H stacks' gate area from 1.25 to 0.70 um2 and moved every
-later device's draw, so the earlier pass was partly the luck of its draws. tau_sigma stays listed in signoff/pending
-as missed, with the records below.
+tau_sigma reads on every sample again since the pixel's matched NMOS area was rebuilt, as below. The earlier state
+and its four attempts are kept here as the record of the failure.
 
-The operating point of sample 3 at tt and 30 nA, from zero-volt sense sources in a copy of the cells (op only), shows
-the cause. Pixel 4's a*H sink carries 22.2 nA against 15.5 and 13.8 nA in its two H diodes, 1.51 times half their
-sum. Pixel 6's sink carries 1.23 times half of its H diodes, and its L is 12.7 nA, 0.42 of its input, because its
-PH2 shift copy carries 1.30 nA against 0.91 nA in its diode. The two sums come to -0.8 and -2.2 nA, which the clamp
-supplies. Across ten schematic pixels of that sample, the a*H sink against half its H diodes spreads by about 23%,
-the k*L sink against its diode by 11%, and L against 0.3 of the input by 21%. In a bench of 60 pairs (seed 11), one
-pair of NMOS units at 15 nA mismatches by 13%, and a single 1.2u/1u device does the same. At 30 nA the sum is 8 nA
-and its sigma about 2.7 nA, so the least of the 80 pixels in five samples sits near zero. PMOS devices of four times
-their area, in PH2 or in the photo-input mirror, moved the dump currents by at most 5 nA (1 nA of sum) and left
-pixels 4 and 6 at zero.
-
-Four attempts were recorded on copies of the cells, seed 3 at tt. The strip's extracted pixels kept their sizes, and
-widths alone were changed, so each device kept its draw:
+The failure. With the H units at twelve 0.45u segments (H path section), the CI run on a clean clone of commit
+3b11e83 read a time-constant sigma of 4.0 to 5.4% on samples 1, 2, 4 and 5, and no value on sample 3: pixels 4 and
+6 clamped at zero in uniform light at 30 nA, so their outputs carried no decay. The operating point of sample 3 at
+tt and 30 nA, from zero-volt sense sources in a copy of the cells, showed pixel 4's a*H sink at 22.2 nA against 15.5
+and 13.8 nA in its two H diodes (1.51 times half their sum), and pixel 6's sink at 1.23 times half of its H diodes
+with L at 0.42 of its input, because its PH2 shift copy carried 1.43 times its diode. In a bench of 60 pairs (seed
+11), one pair of NMOS units at 15 nA mismatches by 13%. Four attempts on copies of the cells, seed 3 at tt, with the
+strip's extracted pixels kept at their sizes and widths alone changed, left sample 3 without a value:
 
 1. H units with 0.18u and with 0.26u segments (stack area 1.4 and 2 times): pixel 4 read 0.02 and 2.8 nA at its
    dump pin, and pixel 6 stayed at zero (op).
-2. Every NMOS unit at twice its width: pixel 4 read 10.9 nA and pixel 6 stayed at zero (op). The transient gave no
-   tau_sigma_pct, with an output pattern of 44.4%.
-3. Every NMOS unit of the pixel at four times its width: pixels 4 and 6 read 23.5 and 7.3 nA (op). In the transient,
-   pixel 6's two tau fits still disagreed by more than 2%, so sample 3 gave no value. Samples 1, 2, 4 and 5 read 3.7
-   to 5.2%, with output patterns of 21.9 to 34.9%.
+2. Every NMOS unit at twice its width: pixel 4 read 10.9 nA and pixel 6 stayed at zero (op).
+3. Every NMOS unit of the pixel at four times its width: pixels 4 and 6 read 23.5 and 7.3 nA at the dump pin, a sum
+   of 1.5 nA for pixel 6, whose two tau fits then disagreed by more than 2%. The other samples read 3.7 to 5.2%.
 4. a = 0.4, the a*H sink at 0.8 of a unit's width: pixel 6 stayed at zero, its L still 42% high (op).
 
-Units of four times the area don't fit the pixel's present floorplan, and the H units can't grow without slowing
-the H path past its budget. For every pixel of five samples to read, the sum's sigma must come down to about a
-quarter of its 8 nA at 30 nA. That takes either a pixel with several times the matched NMOS area and a floorplan of
-its own, or a larger settled fraction than 1 - a - k = 0.2. The onset ratio bounds the second, since the settled
-fraction is its denominator. Attempt 3 shows that area alone, at four times, still leaves one pixel under 2 nA.
+Where the spread comes from. A study deck (operating point of the schematic row at 30 nA uniform light, tt, eight
+seeds, 128 pixels) switched the kit's instance mismatch (mm_ok) on for one group of devices at a time. Against a sum
+of 8.5 nA the sigma of the sum was 3.1 nA with every group on, and, group by group: a*H sink 1.66 nA, H diodes 1.27,
+k*L diode and sink 1.16, PH2 input flip pair 1.09, PH2 shift pair 1.07, photo-input mirror 0.77, diffusor PMOS
+0.69, PH2 loop PMOS 0.29, I0 unit on the state node 0.26, shift I0 units 0.27, I_s and the common gate 0.07. Their
+root sum of squares, 3.05 nA, matches the whole. The kit draws 3.9 mV um of NMOS threshold mismatch against 2.2
+mV um of PMOS, so the NMOS mirrors set the spread, and in weak inversion a unit of 1.25 um2 misses by about 10%.
+
+Two of those groups carry DC or slow currents: the shift pair carries I0, the k*L pair carries L, and the flip pair
+feeds the 20 us loop, so their capacitance costs no speed. Those units are now 1.2u wide with 32 segments under the
+same 1.2u/1u top, the W/L and diode voltage of the 0.6u units with four times their gate area. The H path can't grow
+that way, because h_gate must settle in a third of the photodiode node's time, and its speed is its capacitance over
+the H diodes' current. So the diffusor now takes two copies of the input: the H diodes carry twice the current, and
+the a*H sink, which must still carry half the input, has a quarter of their W/L. The sink is a chain of 32 of the
+0.6u segments under the same top, twice a unit's gate area, and the two H diodes are 0.6u units of 16 segments. Both
+sides then have 2.5 um2 of gate. The network's PMOS are twice as wide, so they work at the same inversion level and
+lambda holds. The cost is one more photo-input copy on the photodiode node and 0.48 uA more from the supply at 30
+nA across the row.
+
+Figures of the study deck on sixteen seeds (256 pixels): the old pixel's sum had a sigma of 3.11 nA and 18 pixels
+under 3 nA. With the H path alone rebuilt (four 0.6u H diodes against one sink) it was 2.50 nA with 4 under 3 nA, and
+adding 0.9u/24 units on the flip, shift and k*L pairs gave 2.16 nA with 5 under 3 nA. With the pixel as built, 1.93
+nA, the least of 256 pixels at 3.5 nA, none under 3 nA. A taller H sink (0.75u and 0.9u wide) gained under 0.1 nA.
+
+On the row, signoff sim of the mismatch bench at tt with the extracted strip in place, five fixed seeds: tau_sigma
+3.7 to 5.3%, mean time constant 18.3 to 20.0 us, output pattern 19.5 to 31.4% (it was 29.9 to 51.8%). The onset
+bench at tt reads an H path delay of 0.227 of the photodiode node's (limit a third) and an onset ratio of 2.36; the
+readout bench on the schematic reads a = 0.498 and k = 0.284 at tt. The CI run quoted in the README gives every
+corner.
+
+The strip was redrawn for this: both unit rows are as tall as a unit of 32 segments, the k*L pair moved to the
+lower row beside the readout, the H group puts the whole-column sink between two diodes that are each the upper
+half of a column, and the photo-input mirror went to three rows of four fingers, which keeps its five devices on
+one centroid.
 
 ## Output fixed pattern
 
