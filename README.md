@@ -51,8 +51,8 @@ vdd or a column-parallel readout can use.
 
 ## Results
 
-All figures below come from one CI run, `.ci/run` on a clean clone of commit 2e7b154 with the shared folder beside
-it. It made one whole `signoff run` of signoff/rosedge.toml, in which every bench of the row reads the extracted
+All figures below come from one CI run, `.ci/run` on a clean clone of commit 812e82e with the shared folder beside
+it (green, 1469 s). It made one whole `signoff run` of signoff/rosedge.toml, in which every bench of the row reads the extracted
 netlist of the drawn strip (pixels 7 to 9), and one of signoff/strip.toml for the strip alone. Power is read on
 row_schematic, sixteen schematic pixels, as the specification asks, and the readout bench reads pixel 6, a schematic
 pixel beside the strip, because device currents can't be probed on an extracted netlist. signoff's own table calls
@@ -63,17 +63,17 @@ with the model's parameters, its plots and the limits of use.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| PH2 time constant at 30 nA | 17 to 23 us | 19.84 us | | | extracted strip | met |
-| Least time constant, 3 to 300 nA | 12 us or more | 19.23 us | 23.77 us | 14.82 us | extracted strip | met |
-| Largest time constant, 3 to 300 nA | 30 us or less | 20.02 us | 24.41 us | 15.62 us | extracted strip | met |
-| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.041 | 1.027 | 1.054 | extracted strip | met |
-| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.39 | 2.36 | 2.53 | extracted strip | met |
-| Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 62.9% | 63.9% | 64.0% | extracted strip | met |
-| Edge excess, scanned through the sequencer and bus | 20% or more | 63.7% | 63.9% | 63.8% | extracted strip | met |
-| Time-constant sigma across sixteen pixels | 8% or less | 4.0 to 5.4% in samples 1, 2, 4, 5; no value in sample 3 | | | extracted strip | missed, listed in signoff/pending |
-| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 29.9 to 51.8% | | | extracted strip | missed, listed in signoff/pending |
-| Supply power at 30 nA, whole row | 15 uW or less | 4.44 uW | | | schematic | met |
-| Model time constant against the extracted strip, 30 nA | 10% or less | 4.3% | 3.9% | 4.5% | model and extracted strip | met |
+| PH2 time constant at 30 nA | 17 to 23 us | 19.86 us | | | extracted strip | met |
+| Least time constant, 3 to 300 nA | 12 us or more | 19.52 us | 23.90 us | 15.07 us | extracted strip | met |
+| Largest time constant, 3 to 300 nA | 30 us or less | 20.04 us | 24.44 us | 15.63 us | extracted strip | met |
+| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.027 | 1.022 | 1.037 | extracted strip | met |
+| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.36 | 2.33 | 2.49 | extracted strip | met |
+| Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 61.8% | 62.6% | 63.0% | extracted strip | met |
+| Edge excess, scanned through the sequencer and bus | 20% or more | 61.2% | 62.3% | 58.1% | extracted strip | met |
+| Time-constant sigma across sixteen pixels | 8% or less | 3.7 to 5.3% | | | extracted strip | met |
+| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 19.5 to 31.4% | | | extracted strip | missed, listed in signoff/pending |
+| Supply power at 30 nA, whole row | 15 uW or less | 5.03 uW | | | schematic | met |
+| Model time constant against the extracted strip, 30 nA | 10% or less | 4.5% | 4.1% | 4.7% | model and extracted strip | met |
 | Bias settling after a 1 us and a 1 ms ramp, 3 and 300 nA | 100 us or less | 3.7 us | 3.9 us | 3.0 us | extracted strip | met |
 | Reference conducting after each ramp, V(R) over UT ln 8 | 1.15 to 1.7 | 1.24 | 1.21 | 1.30 | extracted strip | met |
 | Bias loop gain | 0.7 or less | 0.319 | 0.321 | 0.287 | extracted strip | met |
@@ -81,20 +81,19 @@ with the model's parameters, its plots and the limits of use.
 | Sequencer flow at 20 ns, 5% derate: setup and hold slack | 0 ns or more | 9.006 ns, 0.122 ns | | | stock OpenROAD flow, slow and fast Liberty | met |
 | Sequencer flow: routing violations, kit DRC errors | 0 | 0, 0 | | | stock OpenROAD flow | met |
 | Readout gain, 3 to 300 nA (own row) | 4.5 to 5.5 | 5.005 to 5.010 | 4.999 to 5.003 | 5.013 to 5.035 | schematic pixel 6 | met |
-| a, 3 to 300 nA (own row) | 0.45 to 0.55 | 0.500 to 0.501 | 0.500 to 0.501 | 0.500 to 0.504 | schematic pixel 6 | met |
-| k, 3 to 300 nA (own row) | 0.27 to 0.33 | 0.284 to 0.286 | 0.276 to 0.280 | 0.294 to 0.321 | schematic pixel 6 | met |
-| Least NMOS diode gate at 3 nA (own row) | 4 UT or more | 11.9 UT | 18.2 UT | 6.1 UT | schematic pixel 6 | met |
-| Least self-cascode inner node (own row) | 3.5 UT or more | 8.5 UT | 9.9 UT | 5.7 UT | schematic pixel 6 | met |
-| Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 96.5 us | 120.3 us | 72.4 us | extracted strip | missed, listed in signoff/pending |
-| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.85 us | 24.33 us | 15.45 us | extracted strip | met |
+| a, 3 to 300 nA (own row) | 0.45 to 0.55 | 0.498 | 0.497 to 0.498 | 0.499 to 0.501 | schematic pixel 6 | met |
+| k, 3 to 300 nA (own row) | 0.27 to 0.33 | 0.284 to 0.285 | 0.276 to 0.280 | 0.293 to 0.317 | schematic pixel 6 | met |
+| Least NMOS diode gate at 3 nA (own row) | 4 UT or more | 11.7 UT | 17.8 UT | 6.0 UT | schematic pixel 6 | met |
+| Least self-cascode inner node (own row) | 3.5 UT or more | 8.3 UT | 9.6 UT | 5.7 UT | schematic pixel 6 | met |
+| Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 97.3 us | 120.8 us | 73.2 us | extracted strip | missed, listed in signoff/pending |
+| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.88 us | 24.36 us | 15.46 us | extracted strip | met |
 
-In mismatch sample 3, pixels 4 and 6 rest at zero in uniform light at 30 nA, so their time constants can't be read
-and the sample gives no value; the design notes give their operating point, four recorded attempts and the analysis.
+Every mismatch sample reads since the PH2 mirrors and the H path were rebuilt for matching (design notes, "Mismatch").
 At ss_cold the dark pixel beside the edge, pixel 7 on the drawn strip, reads -6.7 nA on the bus, because its steering
 node comes down to the bus's level slowly through the bus switch alone (design notes, "Dark pixels on the bus").
-The strip passes the kit's KLayout DRC with no error and matches its schematic in LVS. Its pixel is 40 um by 50 um,
-and extraction adds 26 fF of wiring to each PH2 state node, which puts the time constant at tt 4.4% above the
-schematic strip's (design notes, "Extracted strip against its schematic"). The four planted faults (one in the layout script, two in circuits, one in the sequencer's RTL) are
+The strip passes the kit's KLayout DRC with no error and matches its schematic in LVS. Its pixel is 40 um by 60 um,
+and the design notes ("Extracted strip against its schematic") give the extraction's effect on the time
+constant as read on the strip's earlier drawing, which was not read again on this one. The four planted faults (one in the layout script, two in circuits, one in the sequencer's RTL) are
 each caught in the same run. signoff/pending lists every open item with its reason.
 
 ## Use
@@ -138,7 +137,7 @@ it can and runs `make check`.
 
 ## CI
 
-CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 2e7b154, on 8 cores, took 839 s of wall time
+CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 812e82e, on 8 cores, took 1469 s of wall time
 (about 14 minutes): pytest, the strip's DRC, LVS, extraction and bench, both signoff runs with their planted faults,
 the model bench, the sequencer's bench and its flow. The longest single simulation, the main bench, took about five
 minutes of wall time at each corner with the other benches running beside it.

@@ -229,8 +229,8 @@ nA, the least of 256 pixels at 3.5 nA, none under 3 nA. A taller H sink (0.75u a
 On the row, signoff sim of the mismatch bench at tt with the extracted strip in place, five fixed seeds: tau_sigma
 3.7 to 5.3%, mean time constant 18.3 to 20.0 us, output pattern 19.5 to 31.4% (it was 29.9 to 51.8%). The onset
 bench at tt reads an H path delay of 0.227 of the photodiode node's (limit a third) and an onset ratio of 2.36; the
-readout bench on the schematic reads a = 0.498 and k = 0.284 at tt. The CI run quoted in the README gives every
-corner.
+readout bench on the schematic reads a = 0.498 and k = 0.284 at tt. The CI run on a clean clone of commit 812e82e
+read the same five samples and met every row of the row at every corner.
 
 The strip was redrawn for this: both unit rows are as tall as a unit of 32 segments, the k*L pair moved to the
 lower row beside the readout, the H group puts the whole-column sink between two diodes that are each the upper
@@ -239,8 +239,9 @@ one centroid.
 
 ## Output fixed pattern
 
-The stretch row asks for an output fixed-pattern sigma of 5% at 30 nA. The pixel reads 29.9 to 51.8% over five
-samples (CI run on a clean clone of commit 3b11e83); before the H units went to twelve 0.45u segments it read 29.9 to
+The stretch row asks for an output fixed-pattern sigma of 5% at 30 nA. With the mirrors rebuilt for matching
+(Mismatch above) the pixel reads 19.5 to 31.4% over five samples (CI run on a clean clone of commit 812e82e). It
+read 29.9 to 51.8% (CI run of commit 3b11e83) with the 0.45u H units; before the H units went to twelve 0.45u segments it read 29.9 to
 39.3%, and the attempt below was made then. At 30 nA the output is 0.2 of the input, so every sink error counts five times. As one
 recorded attempt, every self-cascode unit was built with four times the gate area at the same W/L (32 segments of
 1.2u/0.13u under a 2.4u/1u top) in a copy of the cells, and the mismatch bench was run on the schematic with the same
