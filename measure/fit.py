@@ -81,16 +81,23 @@ def fit_exponential(t, y, start, stop):
     return float(offset), float(amplitude), tau
 
 
-def time_constant(t, y, edge, first=20e-6, second=30e-6, stop=160e-6, agreement=0.02):
-    """Tau of the fit from edge + first, or None where the fit from edge + second disagrees."""
+def checked_fit(t, y, edge, first=20e-6, second=30e-6, stop=160e-6, agreement=0.02):
+    """Tau of the fit from edge + first, and the departure of the fit from edge + second in percent of it.
+
+    Tau is None where the two differ by more than agreement, and both are None where either fit fails.
+    """
     try:
         tau = fit_exponential(t, y, edge + first, edge + stop)[2]
         check = fit_exponential(t, y, edge + second, edge + stop)[2]
     except MeasureError:
-        return None
-    if abs(check - tau) > agreement * tau:
-        return None
-    return tau
+        return None, None
+    departure = (check - tau) / tau
+    return (tau if abs(departure) <= agreement else None), 100 * departure
+
+
+def time_constant(t, y, edge, first=20e-6, second=30e-6, stop=160e-6, agreement=0.02):
+    """Tau of the fit from edge + first, or None where the fit from edge + second disagrees."""
+    return checked_fit(t, y, edge, first, second, stop, agreement)[0]
 
 
 def edge_time(t, light):

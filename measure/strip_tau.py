@@ -1,6 +1,6 @@
 """Post script of the strip_tau bench: PH2 time constant of each pixel of the drawn strip."""
 
-from .fit import stepped_pixels, time_constant
+from .fit import checked_fit, stepped_pixels
 from .report import reading, run, scaled
 
 PIXELS = (7, 8, 9)
@@ -9,7 +9,11 @@ PIXELS = (7, 8, 9)
 def measure():
     with reading("strip_tau.dat") as table:
         time, edge, currents = stepped_pixels(table, PIXELS)
-        return [("tau_us", scaled(time_constant(time, current, edge), 1e6)) for current in currents.values()]
+        figures = []
+        for current in currents.values():
+            tau, departure = checked_fit(time, current, edge)
+            figures += [("tau_us", scaled(tau, 1e6)), ("tau_fit_diff_pct", departure)]
+        return figures
 
 
 def main():

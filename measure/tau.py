@@ -1,6 +1,6 @@
 """Post script of the tau bench: PH2 time constant over the light levels."""
 
-from .fit import stepped_pixels, time_constant
+from .fit import checked_fit, stepped_pixels
 from .metrics import worst_ratio
 from .report import reading, run, scaled
 
@@ -15,9 +15,9 @@ def measure():
         with reading(f"tau_{level}.dat") as table:
             time, edge, currents = stepped_pixels(table, PIXELS)
             for current in currents.values():
-                tau = time_constant(time, current, edge)
+                tau, departure = checked_fit(time, current, edge)
                 taus.append(tau)
-                figures.append((f"tau_{level}_us", scaled(tau, 1e6)))
+                figures += [(f"tau_{level}_us", scaled(tau, 1e6)), (f"tau_{level}_fit_diff_pct", departure)]
 
     # one missing pixel voids the spread figures
     if any(tau is None for tau in taus):

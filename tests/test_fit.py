@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.fit import edge_time, fit_exponential, time_constant
+from measure.fit import checked_fit, edge_time, fit_exponential, time_constant
 
 EDGE = 10e-6
 RNG_SEED = 3
@@ -63,6 +63,24 @@ def test_two_slow_poles_disagree():
     assert time_constant(time, current, EDGE) is None
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_departure_of_the_repeat_fit(direction):
+    time = uneven_axis()
+    tau, departure = checked_fit(time, step(time, 20e-6, direction=direction), EDGE)
+    assert tau == pytest.approx(20e-6, rel=0.005)
+    assert abs(departure) < 0.1
+
+    # the slower pole weighs more in the later window, whichever way the light steps
+    x = np.clip(time - EDGE, 0, None)
+    current = 30e-9 + direction * 6e-9 * (1 - 0.5 * np.exp(-x / 12e-6) - 0.5 * np.exp(-x / 40e-6))
+    tau, departure = checked_fit(time, current, EDGE)
+    early = fit_exponential(time, current, EDGE + 20e-6, EDGE + 160e-6)[2]
+    late = fit_exponential(time, current, EDGE + 30e-6, EDGE + 160e-6)[2]
+    assert tau is None
+    assert departure == pytest.approx(100 * (late / early - 1), rel=1e-6)
+    assert departure > 2
+
+
 def test_fit_refuses_few_points_and_no_decay():
     time = uneven_axis()
     with pytest.raises(MeasureError, match="fewer than 20"):
@@ -75,6 +93,7 @@ def test_fit_refuses_few_points_and_no_decay():
     with pytest.raises(MeasureError, match="no decay"):
         fit_exponential(time, np.full(time.size, 30e-9), EDGE + 20e-6, EDGE + 160e-6)
     assert time_constant(time, flat, EDGE) is None
+    assert checked_fit(time, flat, EDGE) == (None, None)
 
 
 @pytest.mark.parametrize("before, after", [(30e-9, 36e-9), (100e-9, 10e-9)])

@@ -37,6 +37,7 @@ def test_tau_post(post):
     for level, tau in cases.TAU_US.items():
         expected = [tau * scale for scale in cases.TAU_PIXEL_SCALE.values()]
         assert values(figures, f"tau_{level}_us") == pytest.approx(expected, rel=0.005)
+        assert values(figures, f"tau_{level}_fit_diff_pct") == pytest.approx([0, 0, 0], abs=0.1)
         taus += expected
     assert values(figures, "tau_min_us") == pytest.approx([min(taus)], rel=0.005)
     assert values(figures, "tau_max_us") == pytest.approx([max(taus)], rel=0.005)
@@ -55,6 +56,7 @@ def test_strip_tau_post_with_a_flat_pixel(post, tmp_path):
     _, figures = post("strip_tau", folder)
     assert values(figures, "tau_us")[:2] == pytest.approx([19.4, 20.0], rel=0.005)
     assert values(figures, "tau_us")[2] is None
+    assert values(figures, "tau_fit_diff_pct")[2] is None
 
 
 def test_tau_post_either_order(post, tmp_path):
