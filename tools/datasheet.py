@@ -7,6 +7,7 @@ bench's run folders). RUN_LABEL names the run in the datasheet, for example the 
 """
 
 import csv
+import json
 import shutil
 import sys
 import tempfile
@@ -22,6 +23,8 @@ from measure.waveform import read_table
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
+PITCH_UM = 40
+STRIP_PIXELS = 3
 LEVELS = ("3n", "10n", "30n", "100n", "300n")
 
 # Where each row is read. Every bench of the row runs the transistor row with the extracted strip as
@@ -242,6 +245,17 @@ def dark_pixel(folder):
     return found["ipix7_na"]
 
 
+def pixel_height(strip):
+    """A drawn pixel's height in um, from the strip's area in its LVS record and the pitch."""
+    path = strip / "report.json"
+    try:
+        area = json.loads(path.read_text())["figures"]["strip.area_um2"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        PROBLEMS.append(f"{path}: no strip.area_um2 ({error})")
+        return float("nan")
+    return area / (STRIP_PIXELS * PITCH_UM)
+
+
 def spacetime_figures():
     path = DOC / "spacetime.txt"
     if not path.exists():
@@ -330,7 +344,7 @@ off, and back within 10% of its background after {st_recovery} us.
 
 ## Layout
 
-Pixels 7 to 9 are drawn as one strip at a 40 um pitch; each pixel is 40 um by 50 um.
+Pixels 7 to 9 are drawn as one strip at a {pitch} um pitch, so each pixel is {pitch} um by {height} um.
 
 ![Drawn strip](strip_layout.png)
 
@@ -375,7 +389,7 @@ def main():
         run=run, results=results_table(rows, values(rosedge), rosedge, "rosedge", pending),
         strip=results_table(strip_rows, values(strip), strip, "strip", pending),
         parameters=parameter_table(rosedge), model=model_table(rosedge),
-        dark_pixel=f"{dark_pixel(rosedge):.1f}",
+        dark_pixel=f"{dark_pixel(rosedge):.1f}", pitch=PITCH_UM, height=f"{pixel_height(strip):.1f}",
         st_onset=f"{st.get('onset_ratio', float('nan')):.2f}", st_edge=f"{st.get('bar_edge_excess_pct', float('nan')):.1f}",
         st_dark=f"{st.get('offset_dark_us', float('nan')):.0f}", st_recovery=f"{st.get('offset_recovery_us', float('nan')):.0f}")
     if PROBLEMS:
