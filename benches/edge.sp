@@ -9,6 +9,7 @@ vdump15 dump15 0 {vdd}
 xlit vdd vddd 0 vsm vh iout
 + low low low low low low low low low low low low low low low low
 + vdd vdd vdd vdd vdd vdd vdd vdd dump8 vdd vdd vdd vdd vdd vdd dump15
++ low low vddd
 + lit_row left=10n right=100n step=1
 
 .control

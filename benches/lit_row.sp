@@ -6,6 +6,7 @@
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + idump0 idump1 idump2 idump3 idump4 idump5 idump6 idump7
 + idump8 idump9 idump10 idump11 idump12 idump13 idump14 idump15
++ tau_sel0 tau_sel1 en
 + left=30n right=30n step=1 tedge=5u
 
 * pixels 0 to 7 see left, 8 to 15 see right, each scaled by step at tedge
@@ -30,5 +31,6 @@ xrow vdd vddd vss vsm vh iout
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + idump0 idump1 idump2 idump3 idump4 idump5 idump6 idump7
-+ idump8 idump9 idump10 idump11 idump12 idump13 idump14 idump15 row
++ idump8 idump9 idump10 idump11 idump12 idump13 idump14 idump15
++ tau_sel0 tau_sel1 en row
 .ends lit_row

@@ -5,6 +5,7 @@
 xlit vdd vddd 0 vsm vh iout
 + low low low low low low low low low low low low low low low low
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ low low vddd
 + lit_row left=30n right=30n step=1
 
 * one pixel unit on each PMOS line, drain at half the supply

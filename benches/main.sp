@@ -23,6 +23,7 @@ xscan clk rst_n run vddd 0
 xlit vdd vddd 0 vsm vh iout
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ low low vddd
 + lit_row left=10n right=100n step=1
 
 .control

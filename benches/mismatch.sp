@@ -23,6 +23,7 @@ xlit vdd vddd 0 vsm vh iout
 + low low low low low low low low low low low low low low low low
 + dump0 dump1 dump2 dump3 dump4 dump5 dump6 dump7
 + dump8 dump9 dump10 dump11 dump12 dump13 dump14 dump15
++ low low vddd
 + lit_row left=30n right=30n step=1.2 tedge=5u
 
 .control

@@ -10,6 +10,7 @@ vdump9 dump9 0 {vdd}
 xlit vdd vddd 0 vsm vh iout
 + low low low low low low low low low low low low low low low low
 + vdd vdd vdd vdd vdd vdd vdd dump7 dump8 dump9 vdd vdd vdd vdd vdd vdd
++ low low vddd
 + lit_row left={light} right={light} step={scale} tedge=5u
 
 .control

@@ -26,7 +26,8 @@ xpd15 pd15 0 photodiode light=30n after=30n
 xrow vdd vddd 0 vsm vh iout
 + low low low low low low low low sel low low low low low low low
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd row_schematic
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ low low vddd row_schematic
 
 .control
 set wr_singlescale

@@ -9,6 +9,7 @@ vdump6 dump6 0 {vdd}
 xlit vdd vddd 0 vsm vh iout
 + low low low low low low low low low low low low low low low low
 + vdd vdd vdd vdd vdd vdd dump6 vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ low low vddd
 + lit_row left={light} right={light} step=1
 
 btemperature temperature 0 v=temper

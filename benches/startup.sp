@@ -25,6 +25,7 @@ xpad iout 0 cparasitic c=200f
 xlit vdd vddd 0 vsm vh iout
 + low low low low low low low low low low low low low low low low
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ low low vddd
 + lit_row left={light} right={light} step=1
 
 * The cell's resistor has no terminal a bench can break, so a replica of the same size sees

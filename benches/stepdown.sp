@@ -9,6 +9,7 @@ vdump9 dump9 0 {vdd}
 xlit vdd vddd 0 vsm vh iout
 + low low low low low low low low low low low low low low low low
 + vdd vdd vdd vdd vdd vdd vdd dump7 dump8 dump9 vdd vdd vdd vdd vdd vdd
++ low low vddd
 + lit_row left=100n right=100n step=0.1 tedge=5u
 
 .control

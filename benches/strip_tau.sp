@@ -3,7 +3,7 @@
 .include ../cells/cgm_bias.sp
 .include supplies.sp
 
-xbias vtau vstd vcg vdd 0 cgm_bias
+xbias vtau vstd vcg low low vddd vdd vddd 0 cgm_bias
 
 xpd7 pd7 0 photodiode light=30n after=36n tedge=5u
 xpd8 pd8 0 photodiode light=30n after=36n tedge=5u

@@ -6,7 +6,7 @@ vddd vddd 0 {vddd}
 vsm vsm 0 0.25
 vh vh 0 0.25
 
-* selects held low, so every pixel steers to its dump pin
+* selects held low, so every pixel steers to its dump pin; the time-constant code at 0
 vlow low 0 0
 
 * bus into the transimpedance input, with pad and wire

@@ -24,7 +24,7 @@ xseg16 s15 gate vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.2p ad=0.054p ps=1.88u p
 .ends bias_unit
 
 
-.subckt cgm_bias vtau vstd vcg vdd vss
+.subckt cgm_bias vtau vstd vcg tau_sel0 tau_sel1 en vdd vddd vss
 
 * Reference pair. Every PMOS finger here is 10u by 1u, because wider fingers fall outside the
 * model's width range and the PMOS threshold moves with finger width. K and the vcg copy are

@@ -13,8 +13,9 @@
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15
 + idump0 idump1 idump2 idump3 idump4 idump5 idump6 idump7
 + idump8 idump9 idump10 idump11 idump12 idump13 idump14 idump15
++ tau_sel0 tau_sel1 en
 
-xbias vtau vstd vcg vdd vss cgm_bias
+xbias vtau vstd vcg tau_sel0 tau_sel1 en vdd vddd vss cgm_bias
 
 * the row ends tie the outer half-link to the pixel's own node
 xp0  pd0  d0  d0  d1  vsm vh vtau vstd vcg sel0  iout idump0  vdd vddd vss pixel

@@ -81,7 +81,7 @@ def current(device, kind="nmos"):
 # One pixel of the schematic blocks with its diffusor ends tied, as at the row ends, under uniform light.
 PIXEL = """
 .param light=30n after=30n
-xbias vtau vstd vcg vdd 0 cgm_bias
+xbias vtau vstd vcg low low vddd vdd vddd 0 cgm_bias
 xpd pd 0 photodiode light={light} after={after} tedge=5u
 vdump dump 0 {vdd}
 xpix pd dnode dnode dnode vsm vh vtau vstd vcg low iout dump vdd vddd 0 pixel
@@ -205,7 +205,7 @@ def model_edge(sim, parameters):
 # the drawn strip alone with the bias, its open ends tied to its own outer pixels, as in strip_tau
 STRIP = """
 .param light=30n after=36n
-xbias vtau vstd vcg vdd 0 cgm_bias
+xbias vtau vstd vcg low low vddd vdd vddd 0 cgm_bias
 xpd7 pd7 0 photodiode light={light} after={after} tedge=5u
 xpd8 pd8 0 photodiode light={light} after={after} tedge=5u
 xpd9 pd9 0 photodiode light={light} after={after} tedge=5u
@@ -239,7 +239,7 @@ def row_edge(sim):
                       f"vdump{FAR_PIXEL} dump{FAR_PIXEL} 0 {{vdd}}",
                       f"xrow vdd vddd 0 vsm vh iout {selects}",
                       "+ " + " ".join(f"pd{pixel}" for pixel in range(PIXELS)),
-                      f"+ {dumps} row"])
+                      f"+ {dumps}", "+ low low vddd row"])
     control = "\n".join(["op", f"let near = -i(vdump{EDGE_PIXEL})", "print near", f"let far = -i(vdump{FAR_PIXEL})",
                          "print far"])
     values = sim.run("row_edge", body, control)
