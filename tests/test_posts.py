@@ -192,6 +192,40 @@ def test_startup_post_temperature(post):
         assert "SIGNOFF_TEMP" in process.stderr
 
 
+def test_restart_post(post):
+    _, figures = post("restart", CASES / "restart")
+    count = len(cases.RESTART_OUTPUT_NA) * len(cases.RESTART_EVENTS)
+    reference = [cases.RESTART_REFERENCE_TAU[level] * 1e6 * np.log(1 / 0.02)
+                 for level in cases.RESTART_OUTPUT_NA for _ in cases.RESTART_EVENTS]
+    settle = cases.restart_settle_us(max(cases.RESTART_OUTPUT_TAU.values()))
+    assert values(figures, "tau_us") == pytest.approx([cases.RESTART_TAU_US], rel=0.005)
+    assert values(figures, "restart_us") == pytest.approx(reference, rel=0.005)
+    assert values(figures, "vr_over_ut_ln8") == pytest.approx([cases.STARTUP_SLOPE] * count, rel=1e-3)
+    assert values(figures, "output_settle_us") == pytest.approx([settle] * count, rel=0.005)
+    allowance = 100 + 5 * cases.RESTART_TAU_US
+    assert values(figures, "output_settle_ratio") == pytest.approx([settle / allowance] * count, rel=0.005)
+
+
+@pytest.mark.parametrize("slow_pixel", [7, 9])
+def test_restart_post_takes_the_slowest_pixel(post, tmp_path, slow_pixel):
+    taus = dict.fromkeys(cases.RESTART_OUTPUT_TAU, 10e-6)
+    taus[slow_pixel] = 40e-6
+    folder = tmp_path / "restart"
+    folder.mkdir()
+    cases.write_restart(folder, output_taus=taus)
+    _, figures = post("restart", folder)
+    assert values(figures, "output_settle_us")[0] == pytest.approx(cases.restart_settle_us(40e-6), rel=0.005)
+
+
+def test_restart_post_stuck_reference(post, tmp_path):
+    folder = tmp_path / "restart"
+    folder.mkdir()
+    cases.write_restart(folder, iref=1e-15)
+    _, figures = post("restart", folder)
+    assert values(figures, "restart_us") == [None] * 6
+    assert max(values(figures, "vr_over_ut_ln8")) < 0.01
+
+
 # unreadable inputs
 
 FAULTS = {
@@ -206,7 +240,8 @@ FAULTS = {
 @pytest.mark.parametrize("fault", FAULTS)
 @pytest.mark.parametrize("bench, name", [("edge", "edge.dat"), ("tau", "tau_30n.dat"), ("main", "main.dat"),
                                          ("startup", "startup_slow_300n.dat"),
-                                         ("strip_tau", "strip_tau.dat")])
+                                         ("strip_tau", "strip_tau.dat"), ("restart", "restart_drop_3n.dat"),
+                                         ("restart", "restart_tau.dat")])
 def test_unreadable_file_fails_the_post(post, tmp_path, fault, bench, name):
     folder = copy_case(bench, tmp_path)
     path = folder / name

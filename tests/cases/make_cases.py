@@ -109,12 +109,12 @@ def write_tau(folder, tau_us=TAU_US):
 STRIP_TAU_US = {7: 19.4, 8: 20.0, 9: 21.1}
 
 
-def write_strip_tau(folder, tau_us=STRIP_TAU_US):
+def write_strip_tau(folder, tau_us=STRIP_TAU_US, name="strip_tau.dat"):
     time = step_axis(EDGE + 180e-6, 400)
     columns = {"time": time, "light": light_step(time, 30e-9, 36e-9)}
     for pixel, tau in tau_us.items():
         columns[f"ipix{pixel}"] = two_pole(time, 24e-9, 4.8e-9, tau * 1e-6)
-    write_table(Path(folder) / "strip_tau.dat", columns)
+    write_table(Path(folder) / name, columns)
 
 
 def onset_wave(time, low, high, ratio, edge=EDGE):
@@ -264,9 +264,46 @@ def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE, taus=STARTUP_T
                     {"time": time, "vdd": vdd, "iref": current, "vr": current * resistance})
 
 
+# restart bench: the reference and the outputs recover with a pole each after every event
+RESTART_EVENTS = {"enable": 10e-6, "drop": 20e-6, "brownout": 2.22e-3}
+RESTART_ENDS = {"enable": 280e-6, "drop": 290e-6, "brownout": 2.49e-3}
+RESTART_REFERENCE_TAU = {"3n": 4e-6, "300n": 6e-6}
+RESTART_OUTPUT_TAU = {7: 20e-6, 8: 30e-6, 9: 25e-6}
+RESTART_OUTPUT_NA = {"3n": {7: 2.5, 8: 2.7, 9: 2.6}, "300n": {7: 62.0, 8: 65.0, 9: 60.0}}
+RESTART_DIP = 0.5
+RESTART_TAU_US = 20.0
+
+
+def restart_settle_us(tau):
+    """Time from the event into a 10% band for a record written by write_restart."""
+    return tau * 1e6 * math.log(RESTART_DIP / 0.1)
+
+
+def write_restart(folder, iref=STARTUP_IREF, output_taus=RESTART_OUTPUT_TAU):
+    """I_ref and each output fall at the event's start and recover from it with a pole of their own."""
+    resistance = startup_vr_volts() / STARTUP_IREF
+    for level, outputs in RESTART_OUTPUT_NA.items():
+        for record, event in RESTART_EVENTS.items():
+            start = 10e-6 if record == "drop" else 0.0
+            time = np.unique(np.concatenate((np.linspace(0, event, 30),
+                                             event + (RESTART_ENDS[record] - event) * np.linspace(0, 1, 200) ** 2)))
+            after = np.clip(time - event, 0, None)
+            down = (time >= start) & (time < event)
+            current = iref * np.where(down, 0.0, 1 - np.exp(-after / RESTART_REFERENCE_TAU[level]))
+            if record == "drop":
+                current = np.where(time < start, iref, current)
+            columns = {"time": time, "vdd": np.full(time.size, POWER_VDD), "iref": current,
+                       "vr": current * resistance}
+            for pixel, value in outputs.items():
+                dip = np.where(time < event, 1 - RESTART_DIP, 1 - RESTART_DIP * np.exp(-after / output_taus[pixel]))
+                columns[f"ipix{pixel}"] = value * 1e-9 * np.where(time < start, 1.0, dip)
+            write_table(Path(folder) / f"restart_{record}_{level}.dat", columns)
+    write_strip_tau(folder, dict.fromkeys(RESTART_OUTPUT_TAU, RESTART_TAU_US), "restart_tau.dat")
+
+
 WRITERS = {"tau": write_tau, "onset": write_onset, "stepdown": write_stepdown, "edge": write_edge,
            "mismatch": write_mismatch, "power": write_power, "main": write_main, "startup": write_startup,
-           "strip_tau": write_strip_tau}
+           "strip_tau": write_strip_tau, "restart": write_restart}
 
 
 def main():

@@ -1,0 +1,109 @@
+* restart: the bias in the whole row after en rises, after en drops for 10 us and after a brown-out
+.include lit_row.sp
+.param light=3n step=1 vlow=0.3
+.param enstart=1 enfall=1 enrise=2 brownout=1
+
+* Supplies hold their value unless brownout falls inside the record: then both fall to vlow in 10 us,
+* stay there 200 us and come back over 2 ms. en sits on vddd, or at 0 with enstart=0, drops to 0 at
+* enfall and rises to vddd at enrise, with 200 ps edges through 100 ohm.
+vdd vdd 0 pwl(0 {vdd} {brownout} {vdd} {brownout+10u} {vlow} {brownout+210u} {vlow} {brownout+2.21m} {vdd})
+vddd vddd 0 pwl(0 {vddd} {brownout} {vddd} {brownout+10u} {vlow} {brownout+210u} {vlow} {brownout+2.21m} {vddd})
+ven ensrc vddd pwl(0 {(enstart-1)*vddd} {enfall} {(enstart-1)*vddd} {enfall+200p} {-vddd} {enrise} {-vddd}
++ {enrise+200p} 0)
+ren ensrc en 100
+
+vsm vsm 0 0.25
+vh vh 0 0.25
+vlow low 0 0
+vtia tia 0 0.6
+rtia iout tia 1k
+xpad iout 0 cparasitic c=200f
+
+* strip pixels read on their dump pins, which follow vdd
+vdump7 dump7 vdd 0
+vdump8 dump8 vdd 0
+vdump9 dump9 vdd 0
+
+xlit vdd vddd 0 vsm vh iout
++ low low low low low low low low low low low low low low low low
++ vdd vdd vdd vdd vdd vdd vdd dump7 dump8 dump9 vdd vdd vdd vdd vdd vdd
++ low low en
++ lit_row left={light} right={light} step={step} tedge=5u
+
+* The cell's resistor has no terminal a bench can break, so a replica of the same size sees
+* the same two terminal voltages and its current is read as I_ref. Keep w and l equal to xres.
+etop replicatop 0 vdd 0 1
+ebottom replicabottom 0 xlit.xrow.xbias.degen 0 1
+vreplica replicatop replicain 0
+xreplica replicain replicabottom 0 rppd w=0.5u l=655u
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Each record runs with the photodiodes' transit time at zero, as in the start-up bench, because
+* the brown-out takes their junctions through forward bias. reset drops the save list and the
+* model change, so both follow each reset.
+foreach level 3n 300n
+  alterparam light=$level
+
+  * en rises at 10 us after a long time low
+  alterparam enstart=0
+  alterparam enfall=5u
+  alterparam enrise=10u
+  reset
+  altermod darea tt=0
+  save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
+  tran 0.2u 280u
+  let iref = i(vreplica)
+  let vr = v(vdd) - v(xlit.xrow.xbias.degen)
+  let ipix7 = -i(vdump7)
+  let ipix8 = -i(vdump8)
+  let ipix9 = -i(vdump9)
+  wrdata restart_enable_{$level}.dat vdd iref vr ipix7 ipix8 ipix9
+
+  * en dropped from 10 us to 20 us while running
+  alterparam enstart=1
+  alterparam enfall=10u
+  alterparam enrise=20u
+  reset
+  altermod darea tt=0
+  save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
+  tran 0.2u 290u
+  let iref = i(vreplica)
+  let vr = v(vdd) - v(xlit.xrow.xbias.degen)
+  let ipix7 = -i(vdump7)
+  let ipix8 = -i(vdump8)
+  let ipix9 = -i(vdump9)
+  wrdata restart_drop_{$level}.dat vdd iref vr ipix7 ipix8 ipix9
+
+  * supplies down to 0.3 V from 10 us to 220 us, back at 2.22 ms
+  alterparam enfall=1
+  alterparam enrise=2
+  alterparam brownout=10u
+  reset
+  altermod darea tt=0
+  save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
+  tran 1u 2.49m 0 2u
+  let iref = i(vreplica)
+  let vr = v(vdd) - v(xlit.xrow.xbias.degen)
+  let ipix7 = -i(vdump7)
+  let ipix8 = -i(vdump8)
+  let ipix9 = -i(vdump9)
+  wrdata restart_brownout_{$level}.dat vdd iref vr ipix7 ipix8 ipix9
+  alterparam brownout=1
+end
+
+* time constant at the same corner on a 20% step at 30 nA, for the outputs' allowance of five of it
+alterparam light=30n
+alterparam step=1.2
+reset
+save v.xlit.xpd8.vsense#branch vdump7#branch vdump8#branch vdump9#branch
+tran 0.2u 170u
+let light = i(v.xlit.xpd8.vsense)
+let ipix7 = -i(vdump7)
+let ipix8 = -i(vdump8)
+let ipix9 = -i(vdump9)
+wrdata restart_tau.dat light ipix7 ipix8 ipix9
+.endc
+.end

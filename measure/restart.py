@@ -1,0 +1,84 @@
+"""Post script of the restart bench: the bias and the strip's outputs after en rises, drops and a brown-out."""
+
+import math
+
+from . import MeasureError
+from .fit import stepped_pixels, time_constant
+from .metrics import settle_time, window_mean
+from .report import reading, run, scaled
+from .startup import SLOPE_HIGH, SLOPE_LOW, TOLERANCE, final, thermal_voltage
+from .waveform import column
+
+LEVELS = ("3n", "300n")
+PIXELS = (7, 8, 9)
+
+# event ending each record: en back high, or the supply back at its value
+EVENTS = {"enable": 10e-6, "drop": 20e-6, "brownout": 2.22e-3}
+
+# the enabled row's operating point, before en drops in the drop record
+SETTLED_WINDOW = (4e-6, 9e-6)
+OUTPUT_TOLERANCE = 0.1
+REFERENCE_ALLOWANCE = 100e-6
+TAU_COUNT = 5
+
+
+def row_tau():
+    """Mean time constant of the strip's pixels on the 30 nA step, or None where a pixel gives none."""
+    with reading("restart_tau.dat") as table:
+        time, edge, currents = stepped_pixels(table, PIXELS)
+        taus = [time_constant(time, current, edge) for current in currents.values()]
+    if any(tau is None for tau in taus):
+        return None
+    return sum(taus) / len(taus)
+
+
+def settled_outputs(level):
+    with reading(f"restart_drop_{level}.dat") as table:
+        time = column(table, "time")
+        return {pixel: window_mean(time, column(table, f"ipix{pixel}"), *SETTLED_WINDOW) for pixel in PIXELS}
+
+
+def reference_restart(time, iref, slope, event):
+    """Time after the event until I_ref keeps within 2% of its final value; None unless it conducts."""
+    if not SLOPE_LOW <= slope <= SLOPE_HIGH:
+        return None
+    current = final(time, iref)
+    if current <= 0:
+        raise MeasureError(f"iref is {current:.4g} A while vr shows a conducting reference (sign slip in the deck?)")
+    return settle_time(time, iref, current, TOLERANCE, event)
+
+
+def output_restart(time, table, settled, event):
+    """Latest time after the event at which a read pixel enters 10% of its settled output for good."""
+    times = [settle_time(time, column(table, f"ipix{pixel}"), value, OUTPUT_TOLERANCE, event)
+             for pixel, value in settled.items()]
+    return None if any(entry is None for entry in times) else max(times)
+
+
+def measure():
+    ut_ln8 = thermal_voltage() * math.log(8)
+    tau = row_tau()
+    allowance = None if tau is None else REFERENCE_ALLOWANCE + TAU_COUNT * tau
+    figures = [("tau_us", scaled(tau, 1e6))]
+    for level in LEVELS:
+        settled = settled_outputs(level)
+        for record, event in EVENTS.items():
+            with reading(f"restart_{record}_{level}.dat") as table:
+                time = column(table, "time")
+                if allowance is not None and time[-1] <= event + allowance:
+                    raise MeasureError(f"record ends at {time[-1]:.6g} s, before the outputs' allowance runs out")
+                slope = final(time, column(table, "vr")) / ut_ln8
+                reference = reference_restart(time, column(table, "iref"), slope, event)
+                output = output_restart(time, table, settled, event)
+            ratio = None if output is None or allowance is None else output / allowance
+            figures += [("restart_us", scaled(reference, 1e6)), ("vr_over_ut_ln8", slope),
+                        ("output_settle_us", scaled(output, 1e6)), ("output_settle_ratio", ratio)]
+    return figures
+
+
+def main():
+    run("restart", measure)
+
+
+if __name__ == "__main__":
+    main()
