@@ -48,6 +48,11 @@ vdd or a column-parallel readout can use.
 | sel0 to sel15 | in | one-hot pixel select, from the sequencer in rtl/scan_sequencer.sv |
 | iout | out | bus current of the selected pixel, into about 0.6 V |
 | idump0 to idump15 | out | each pixel's current while it is not selected |
+| tau_sel0, tau_sel1 | in | time-constant code on vddd levels: 0 gives 20 us, 1, 2 and 3 half, twice and four times it |
+| en | in | bias enable on vddd levels; low powers the bias down and holds vtau and vstd at vdd |
+
+The specification's rows are read with tau_sel0 and tau_sel1 tied low and en tied high, which a chip gets by tying
+the pins; every bench of the row does the same unless it exercises the modes.
 
 ## Results
 
