@@ -226,6 +226,47 @@ def test_restart_post_stuck_reference(post, tmp_path):
     assert max(values(figures, "vr_over_ut_ln8")) < 0.01
 
 
+def test_bias_tau_post(post):
+    _, figures = post("bias_tau", CASES / "bias_tau")
+    scale = cases.BIAS_TAU_SCALE
+    tau = cases.BIAS_TAU_LEVEL_US["30n"]
+    assert values(figures, "tau_us") == pytest.approx([tau], rel=0.005)
+    for code in (1, 2, 3):
+        assert values(figures, f"tau_code{code}_us") == pytest.approx([tau * scale[code]], rel=0.005)
+        assert values(figures, f"ratio_code{code}") == pytest.approx([scale[code]], rel=0.005)
+    for code, onset in cases.BIAS_TAU_ONSET.items():
+        assert values(figures, f"light_ratio_code{code}") == pytest.approx([21 / 19], rel=0.005)
+        assert values(figures, f"onset_ratio_code{code}") == pytest.approx([onset], rel=0.01)
+        for level in cases.BIAS_TAU_LEVEL_US:
+            assert values(figures, f"tau_code{code}_{level}_fit_diff_pct") == pytest.approx([0], abs=0.1)
+
+
+def test_bias_tau_post_swapped_codes(post, tmp_path):
+    # codes 1 and 2 exchanged, as a swapped pair of select bits would give: code 1's record is too short
+    # for eight of a 40 us time constant, and code 2 reads half of code 0
+    scales = dict(cases.BIAS_TAU_SCALE)
+    scales[1], scales[2] = scales[2], scales[1]
+    folder = tmp_path / "bias_tau"
+    folder.mkdir()
+    cases.write_bias_tau(folder, scales)
+    _, figures = post("bias_tau", folder)
+    assert values(figures, "ratio_code1") == [None]
+    assert values(figures, "ratio_code2") == pytest.approx([cases.BIAS_TAU_SCALE[1]], rel=0.005)
+    assert values(figures, "ratio_code3") == pytest.approx([cases.BIAS_TAU_SCALE[3]], rel=0.005)
+
+
+def test_bias_tau_post_short_record(post, tmp_path):
+    # code 3 four times slower than its nominal: eight of its tau no longer fit in the record
+    scales = {code: (16.0 if code == 3 else scale) for code, scale in cases.BIAS_TAU_SCALE.items()}
+    folder = tmp_path / "bias_tau"
+    folder.mkdir()
+    cases.write_bias_tau(folder, scales)
+    _, figures = post("bias_tau", folder)
+    assert values(figures, "tau_code3_us") == [None]
+    assert values(figures, "ratio_code3") == [None]
+    assert values(figures, "ratio_code2") == pytest.approx([cases.BIAS_TAU_SCALE[2]], rel=0.005)
+
+
 # unreadable inputs
 
 FAULTS = {
@@ -241,7 +282,7 @@ FAULTS = {
 @pytest.mark.parametrize("bench, name", [("edge", "edge.dat"), ("tau", "tau_30n.dat"), ("main", "main.dat"),
                                          ("startup", "startup_slow_300n.dat"),
                                          ("strip_tau", "strip_tau.dat"), ("restart", "restart_drop_3n.dat"),
-                                         ("restart", "restart_tau.dat")])
+                                         ("restart", "restart_tau.dat"), ("bias_tau", "bias_tau_code2_30n.dat")])
 def test_unreadable_file_fails_the_post(post, tmp_path, fault, bench, name):
     folder = copy_case(bench, tmp_path)
     path = folder / name

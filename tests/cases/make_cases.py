@@ -301,9 +301,31 @@ def write_restart(folder, iref=STARTUP_IREF, output_taus=RESTART_OUTPUT_TAU):
     write_strip_tau(folder, dict.fromkeys(RESTART_OUTPUT_TAU, RESTART_TAU_US), "restart_tau.dat")
 
 
+# bias_tau bench: one pixel's decay at each code and light level, with an onset of its own per code
+BIAS_TAU_SCALE = {0: 1.0, 1: 0.51, 2: 1.98, 3: 4.05}
+BIAS_TAU_LEVEL_US = {"3n": 21.0, "30n": 20.0, "300n": 19.0}
+BIAS_TAU_ONSET = {0: 2.4, 1: 2.5, 2: 2.6, 3: 2.7}
+BIAS_TAU_RECORD = {0: 220e-6, 1: 120e-6, 2: 430e-6, 3: 850e-6}
+
+
+def write_bias_tau(folder, scales=BIAS_TAU_SCALE):
+    """The output jumps to the code's onset ratio times its step in 50 ns and decays to the step."""
+    for code, scale in scales.items():
+        for level, tau in BIAS_TAU_LEVEL_US.items():
+            light = LIGHT_A[level]
+            time = step_axis(BIAS_TAU_RECORD[code], 400, extra=[EDGE + ONSET_PEAK_TIME])
+            x = time - EDGE
+            decay = 1 + (BIAS_TAU_ONSET[code] - 1) * np.exp(-np.clip(x - ONSET_PEAK_TIME, 0, None) / (tau * scale * 1e-6))
+            shape = np.where(x < ONSET_PEAK_TIME, BIAS_TAU_ONSET[code] * np.clip(x, 0, None) / ONSET_PEAK_TIME, decay)
+            columns = {"time": time, "light": light_step(time, light, 1.2 * light),
+                       "ipix0": 0.2 * light + 0.04 * light * shape}
+            write_table(Path(folder) / f"bias_tau_code{code}_{level}.dat", columns)
+
+
 WRITERS = {"tau": write_tau, "onset": write_onset, "stepdown": write_stepdown, "edge": write_edge,
            "mismatch": write_mismatch, "power": write_power, "main": write_main, "startup": write_startup,
-           "strip_tau": write_strip_tau, "restart": write_restart}
+           "strip_tau": write_strip_tau, "restart": write_restart,
+           "bias_tau": write_bias_tau}
 
 
 def main():
