@@ -49,15 +49,18 @@ xflipdiode in in vss ph2_unit
 xflipcopy loop in vss ph2_unit
 
 * translinear loop: loop -> shift -> state, all wells on sources
-* the loop's devices set the DC gain by their threshold mismatch, so each has 9 um2 or more
+* the loop's devices set the DC gain by their threshold mismatch
 * the input diode carries I_in alone, up to 360 nA; 8u fingers of nearly the state transistor's width,
 * ten 0.32u here and three 0.3u there, so k = 0.3 holds at every level. W/L 0.4 keeps the diode and
 * the I0 units' drains four UT below vdd at 3 nA and ff_hot
 xinput loop loop vdd vdd sg13_lv_pmos w=3.2u l=8u ng=10 as=0.64p ad=0.64p ps=11.2u pd=11.2u
-* level shift carries I0, the same size as the charge transistor
-xshift shift shift loop loop sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Level shift and charge transistor, one size. The shift node runs on I0 alone, so its settling is its
+* capacitance over I0 / n UT, and with 16 um2 each it left a 3.7 us pole behind the loop node at 3 nA that
+* showed in the tau fits. At 4 um2 each the pole is under 2 us and the DC gain's spread grows a little.
+* level shift carries I0
+xshift shift shift loop loop sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * charge transistor pulls I0 I_in / I_state, scaled by the sizes, out of the state node
-xcharge vss shift state state sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcharge vss shift state state sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * state transistor, three fingers of the input diode's ten, so k = 0.3
 xstate l_gate state vdd vdd sg13_lv_pmos w=0.9u l=8u ng=3 as=0.18p ad=0.18p ps=3.24u pd=3.24u
 

@@ -18,7 +18,7 @@ UNIT_TOP_W, UNIT_TOP_L = 1.2, 1.0
 PHOTO_W, PHOTO_L = 3.0, 1.5          # two fingers of each 6u/1.5u photo-input device
 PHOTO_ROW = 4.6                      # row pitch of the photo-input mirror
 INPUT_W, STATE_W, LOOP_L = 0.32, 0.3, 8.0
-SHIFT_W = 2.0                        # shift and charge transistors
+SHIFT_W, SHIFT_L = 1.0, 4.0          # shift and charge transistors
 UNIT_I_W, UNIT_I_L = 1.0, 4.0        # I0 and I_s units
 CG_W, CG_L = 4.0, 1.0
 LINK_W, LINK_L = 1.8, 0.8                # the network carries two copies of the input
@@ -382,7 +382,9 @@ GLOBAL = ["vcg", "iout", "vddd", "vss", "vdd", "vtau", "vstd", "vsm", "vh"]
 # Metal4 at x 8.82 and 15
 LOWER_RISERS = {"lgate": (4.0, "lgate"), "ph1": (5.0, "ph1"), "loop": (6.0, "loop"),
                 "shift": (7.0, "shift"), "nshift": (11.0, "nshift"), "dnode": (29.3, "link_right")}
-UPPER_RISERS = {"shift": 19.8, "loop": 20.4, "vss": 21.0, "state": 21.6}
+# The shift and loop risers continue their lower risers, so neither net runs along C2 or C3 to the right.
+# The shift node is biased by I0 alone, and every femtofarad on it slows the loop.
+UPPER_RISERS = {"shift": 7.0, "loop": 6.0, "vss": 21.0, "state": 21.6}
 
 
 def draw_pixel(layout):
@@ -521,10 +523,10 @@ def draw_pixel(layout):
 
     # shift and charge transistors in wells of their own, each tied to the transistor's source
     for x, nets in ((1.0, ("shift", "shift", "loop")), (12.5, ("vss", "shift", "state"))):
-        pixel.device("pmos", x, WELL_ROW, SHIFT_W, LOOP_L, nets, pad=-1)
-        pixel.ntap(x, WELL_ROW + SHIFT_W + 0.5, LOOP_L + 0.68)
+        pixel.device("pmos", x, WELL_ROW, SHIFT_W, SHIFT_L, nets, pad=-1)
+        pixel.ntap(x, WELL_ROW + SHIFT_W + 0.5, SHIFT_L + 0.68)
         pixel.rect("m1", x + 0.07, WELL_ROW + SHIFT_W, x + 0.23, WELL_ROW + SHIFT_W + 0.8)
-        pixel.rect("nwell", x - 0.31, WELL_ROW - 0.31, x + LOOP_L + 0.99, WELL_ROW + SHIFT_W + 1.52)
+        pixel.rect("nwell", x - 0.31, WELL_ROW - 0.31, x + SHIFT_L + 0.99, WELL_ROW + SHIFT_W + 1.52)
 
     # State capacitor over the units with its bottom plate on vdd. The top plate leaves on TopMetal1 for a
     # Metal5 island outside the plate, and Metal4 takes it down to the state track.
