@@ -2,8 +2,8 @@
 
 * Self-cascode NMOS unit of the flip and shift mirrors and of the k*L diode, the same as the k*L sink in
 * PH1: twice the width and twice the segments of the pixel's 0.6u units, so the same W/L and diode voltage
-* with four times their gate area. These mirrors carry I0 or the slow L, or feed the 20 us loop, so their
-* capacitance costs no speed, and their mismatch sets most of the spread of L across the row.
+* with four times their gate area. Their mismatch sets most of the spread of L across the row. Their
+* capacitance is not free, since at 3 nA the flip, nshift and l_gate nodes take 1.2, 2.8 and 3.2 us.
 .subckt ph2_unit drain gate vss
 * long top, four times the stack's W/L, so the inner node holds a few UT at ff_hot
 xtop drain gate inner vss sg13_lv_nmos w=1.2u l=1u as=0.41p ad=0.41p ps=3.08u pd=3.08u
