@@ -202,10 +202,11 @@ xgroupd1 taud vtau vdd bias_tau14
 xgroupd2 taud vtau vdd bias_tau14
 xgroupd3 taud vtau vdd bias_tau14
 xgroupd4 taud vtau vdd bias_tau14
-* group switches, on with their gate low; the drop across each is microvolts at these currents
-xswitchb vtau offb taub vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswitchc vtau offc tauc vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xswitchd vtau offd taud vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Group switches, on with their gate low. They are long because an open switch sees only the
+* units' VSG (0.12 V at ff_hot) and a short one leaks about a nA there, 4% of the line current.
+xswitchb vtau offb taub vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitchc vtau offc tauc vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitchd vtau offd taud vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vstd. Six unit devices carry 6 I_s from I_ref / 16 (two strings of four fingers), so I_s is 2.1 nA
 xstd1 vstd vstd vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
