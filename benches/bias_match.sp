@@ -22,11 +22,11 @@ let iref = abs(@n.xbias.xunit.nsg13_lv_pmos[ids])
 let ut = 1.380649e-23 * (v(temperature) + 273.15) / 1.602176634e-19
 let vr_ratio = (v(vdd) - v(xbias.degen)) / (ut * ln(8))
 let startup = -@n.xbias.xinject.nsg13_lv_pmos[ids]
-let leak = @n.xbias.xleak.xf1.nsg13_lv_nmos[ids]
+let sensedown = @n.xbias.xsensedown.xf1.nsg13_lv_nmos[ids]
 let tau_line_na = 1e9 * tau_line
 let std_line_na = 1e9 * std_line
 let iref_na = 1e9 * iref
-let startup_na = 1e9 * (abs(startup) + abs(leak))
+let startup_na = 1e9 * (abs(startup) + abs(sensedown))
 print tau_line_na std_line_na iref_na vr_ratio startup_na
 print v(xbias.ngate) v(xbias.cascode) v(xbias.mirror) v(xbias.tauinner) v(xbias.stdinner)
 print v(xbias.pgate) v(xbias.degen) v(vtau) v(vstd) v(vcg) v(xbias.sense)

@@ -50,12 +50,12 @@ alterparam enlow=0
 reset
 altermod darea tt=0
 save vdd en vbias#branch xbias.degen @n.xbias.xunit.nsg13_lv_pmos[ids]
-save @n.xbias.xinject.nsg13_lv_pmos[ids] @n.xbias.xleak.xf1.nsg13_lv_nmos[ids]
+save @n.xbias.xinject.nsg13_lv_pmos[ids] @n.xbias.xsensedown.xf1.nsg13_lv_nmos[ids]
 tran 0.1u 60u 0 0.2u uic
 let iref = abs(@n.xbias.xunit.nsg13_lv_pmos[ids])
 let vr = v(vdd) - v(xbias.degen)
 let ibias = i(vbias)
-let istart = abs(@n.xbias.xinject.nsg13_lv_pmos[ids]) + abs(@n.xbias.xleak.xf1.nsg13_lv_nmos[ids])
+let istart = abs(@n.xbias.xinject.nsg13_lv_pmos[ids]) + abs(@n.xbias.xsensedown.xf1.nsg13_lv_nmos[ids])
 wrdata bias_start_fast.dat vdd en iref vr ibias istart
 
 * 1 ms ramp
@@ -64,12 +64,12 @@ alterparam enlow=0
 reset
 altermod darea tt=0
 save vdd en vbias#branch xbias.degen @n.xbias.xunit.nsg13_lv_pmos[ids]
-save @n.xbias.xinject.nsg13_lv_pmos[ids] @n.xbias.xleak.xf1.nsg13_lv_nmos[ids]
+save @n.xbias.xinject.nsg13_lv_pmos[ids] @n.xbias.xsensedown.xf1.nsg13_lv_nmos[ids]
 tran 0.1u 1.06m 0 1u uic
 let iref = abs(@n.xbias.xunit.nsg13_lv_pmos[ids])
 let vr = v(vdd) - v(xbias.degen)
 let ibias = i(vbias)
-let istart = abs(@n.xbias.xinject.nsg13_lv_pmos[ids]) + abs(@n.xbias.xleak.xf1.nsg13_lv_nmos[ids])
+let istart = abs(@n.xbias.xinject.nsg13_lv_pmos[ids]) + abs(@n.xbias.xsensedown.xf1.nsg13_lv_nmos[ids])
 wrdata bias_start_slow.dat vdd en iref vr ibias istart
 
 * en rises at 60 us
@@ -78,12 +78,12 @@ alterparam enlow=1
 reset
 altermod darea tt=0
 save vdd en vbias#branch xbias.degen @n.xbias.xunit.nsg13_lv_pmos[ids]
-save @n.xbias.xinject.nsg13_lv_pmos[ids] @n.xbias.xleak.xf1.nsg13_lv_nmos[ids]
+save @n.xbias.xinject.nsg13_lv_pmos[ids] @n.xbias.xsensedown.xf1.nsg13_lv_nmos[ids]
 tran 0.1u 160u 0 0.2u uic
 let iref = abs(@n.xbias.xunit.nsg13_lv_pmos[ids])
 let vr = v(vdd) - v(xbias.degen)
 let ibias = i(vbias)
-let istart = abs(@n.xbias.xinject.nsg13_lv_pmos[ids]) + abs(@n.xbias.xleak.xf1.nsg13_lv_nmos[ids])
+let istart = abs(@n.xbias.xinject.nsg13_lv_pmos[ids]) + abs(@n.xbias.xsensedown.xf1.nsg13_lv_nmos[ids])
 wrdata bias_start_enable.dat vdd en iref vr ibias istart
 
 .endc

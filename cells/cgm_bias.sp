@@ -47,6 +47,33 @@ xf5 s4 gate s5 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
 xf6 s5 gate vss vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.09p ps=1.68u pd=0
 .ends bias_string6
 
+.subckt bias_string24 drain gate vss
+xf1 drain gate s1 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.17p ps=0 pd=1.68u
+xf2 s1 gate s2 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf3 s2 gate s3 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf4 s3 gate s4 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf5 s4 gate s5 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf6 s5 gate s6 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf7 s6 gate s7 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf8 s7 gate s8 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf9 s8 gate s9 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf10 s9 gate s10 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf11 s10 gate s11 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf12 s11 gate s12 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf13 s12 gate s13 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf14 s13 gate s14 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf15 s14 gate s15 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf16 s15 gate s16 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf17 s16 gate s17 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf18 s17 gate s18 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf19 s18 gate s19 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf20 s19 gate s20 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf21 s20 gate s21 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf22 s21 gate s22 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf23 s22 gate s23 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
+xf24 s23 gate vss vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.09p ps=1.68u pd=0
+.ends bias_string24
+
 * Diode or mirror side of the reference, 200 nA: sixteen strings of two fingers, 160 um2
 .subckt bias_side drain gate vss
 xs1 drain gate vss bias_string2
@@ -225,13 +252,21 @@ xcgsource vcg pgate vdd vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u 
 * diode's level at 5 nA, and the PH1 diode itself below it by the difference of the two laws.
 xcgdiode vcg vcg vss bias_unit
 
-* Start-up. One finger of the unit copies I_ref / 10 onto the sense node, against the leak of a
-* long NMOS held off. A dead reference lets the leak pull the sense node low, and the injector
-* then pushes current into the cascode diode. Once the reference runs, the copy lifts the sense
-* node to vdd and the injector's own gate drive is gone, so the start-up carries only the leak.
-xsense sense pgate vdd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* zero VGS, two mirror fingers in series: under 1 nA at ff_hot and a few pA cold
-xleak sense vss vss bias_string2
+* Start-up. The sense node compares the two sides of the K = 8 pair. A string of six unit fingers
+* copies I_ref / 60 from the unit's side, and a string of 24 mirror fingers sinks I_ref / 192 from the
+* degenerated side. The sides carry equal currents only at V(R) = n UT ln 8, while a dead or creeping
+* loop (V(R) near zero) gives the degenerated side eight times the unit's current. So the node is
+* pulled high only once V(R) is above n UT ln 3, whatever the corner, and the injector stops.
+xsenseup1 sense pgate senseup1 vdd sg13_lv_pmos w=10u l=1u as=1.8p ad=3.4p ps=0 pd=20.68u
+xsenseup2 senseup1 pgate senseup2 vdd sg13_lv_pmos w=10u l=1u as=1.8p ad=1.8p ps=0 pd=0
+xsenseup3 senseup2 pgate senseup3 vdd sg13_lv_pmos w=10u l=1u as=1.8p ad=1.8p ps=0 pd=0
+xsenseup4 senseup3 pgate senseup4 vdd sg13_lv_pmos w=10u l=1u as=1.8p ad=1.8p ps=0 pd=0
+xsenseup5 senseup4 pgate senseup5 vdd sg13_lv_pmos w=10u l=1u as=1.8p ad=1.8p ps=0 pd=0
+xsenseup6 senseup5 pgate vdd vdd sg13_lv_pmos w=10u l=1u as=3.4p ad=1.8p ps=20.68u pd=0
+xsensedown sense ngate vss bias_string24
+* 45 fF to vss, eight times the node's own capacitance to vdd, so a supply ramp leaves the node low
+* and the injector fires as soon as the supply is up
+xsensecap sense vss cap_cmim w=5.5u l=5.5u
 * with en low the sense node is held low, so the injector fires at once when en rises
 xsensereset sense enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * a few uA at most while it fires
