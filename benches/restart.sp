@@ -1,16 +1,24 @@
-* restart: the bias in the whole row after en rises, after en drops for 10 us and after a brown-out
+* restart: the bias in the whole row after en rises, after en drops for 10 us, after a brown-out and a code change
 .include lit_row.sp
 .param light=3n step=1 vlow=0.3
-.param enstart=1 enfall=1 enrise=2 brownout=1
+.param enstart=1 enfall=1 enrise=2 brownout=1 codeup=1 codedown=2
 
 * Supplies hold their value unless brownout falls inside the record: then both fall to vlow in 10 us,
 * stay there 200 us and come back over 2 ms. en sits on vddd, or at 0 with enstart=0, drops to 0 at
-* enfall and rises to vddd at enrise, with 200 ps edges through 100 ohm.
+* enfall and rises to vddd at enrise, with 10 ns edges through 100 ohm. Both code pins rise at codeup
+* and fall at codedown, code 0 to 3 and back.
 vdd vdd 0 pwl(0 {vdd} {brownout} {vdd} {brownout+10u} {vlow} {brownout+210u} {vlow} {brownout+2.21m} {vdd})
 vddd vddd 0 pwl(0 {vddd} {brownout} {vddd} {brownout+10u} {vlow} {brownout+210u} {vlow} {brownout+2.21m} {vddd})
-ven ensrc vddd pwl(0 {(enstart-1)*vddd} {enfall} {(enstart-1)*vddd} {enfall+200p} {-vddd} {enrise} {-vddd}
-+ {enrise+200p} 0)
+ven ensrc vddd pwl(0 {(enstart-1)*vddd} {enfall} {(enstart-1)*vddd} {enfall+10n} {-vddd} {enrise} {-vddd}
++ {enrise+10n} 0)
 ren ensrc en 100
+vsel selsrc 0 pwl(0 0 {codeup} 0 {codeup+10n} {vddd} {codedown} {vddd} {codedown+10n} 0)
+rsel0 selsrc sel0 100
+rsel1 selsrc sel1 100
+
+* KLU stops the row with 'timestep too small' at a photodiode junction just after en falls, where
+* the default sparse solver goes on.
+.option sparse
 
 vsm vsm 0 0.25
 vh vh 0 0.25
@@ -27,7 +35,7 @@ vdump9 dump9 vdd 0
 xlit vdd vddd 0 vsm vh iout
 + low low low low low low low low low low low low low low low low
 + vdd vdd vdd vdd vdd vdd vdd dump7 dump8 dump9 vdd vdd vdd vdd vdd vdd
-+ low low en
++ sel0 sel1 en
 + lit_row left={light} right={light} step={step} tedge=5u
 
 * The cell's resistor has no terminal a bench can break, so a replica of the same size sees
@@ -37,13 +45,17 @@ ebottom replicabottom 0 xlit.xrow.xbias.degen 0 1
 vreplica replicatop replicain 0
 xreplica replicain replicabottom 0 rppd w=0.5u l=655u
 
+* one pixel I0 unit on vtau, drain at half the supply, reads the line's settling after a code change
+vprobetau probetau 0 {vdd/2}
+xprobetau probetau xlit.xrow.vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .control
 set wr_singlescale
 set wr_vecnames
 
-* Each record runs with the photodiodes' transit time at zero, as in the start-up bench, because
-* the brown-out takes their junctions through forward bias. reset drops the save list and the
-* model change, so both follow each reset.
+* The brown-out runs with the photodiodes' transit time at zero, as in the start-up bench, because it
+* takes their junctions through forward bias. reset drops the save list and the model change, so
+* both follow each reset.
 foreach level 3n 300n
   alterparam light=$level
 
@@ -52,7 +64,6 @@ foreach level 3n 300n
   alterparam enfall=5u
   alterparam enrise=10u
   reset
-  altermod darea tt=0
   save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
   tran 0.2u 280u
   let iref = i(vreplica)
@@ -67,7 +78,6 @@ foreach level 3n 300n
   alterparam enfall=10u
   alterparam enrise=20u
   reset
-  altermod darea tt=0
   save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
   tran 0.2u 290u
   let iref = i(vreplica)
@@ -94,8 +104,21 @@ foreach level 3n 300n
   alterparam brownout=1
 end
 
-* time constant at the same corner on a 20% step at 30 nA, for the outputs' allowance of five of it
+* code 0 to 3 at 10 us and back at 50 us, at 30 nA
 alterparam light=30n
+alterparam enfall=1
+alterparam enrise=2
+alterparam codeup=10u
+alterparam codedown=50u
+reset
+save vprobetau#branch
+tran 0.1u 90u
+let iunit = -i(vprobetau)
+wrdata restart_code.dat iunit
+alterparam codeup=1
+alterparam codedown=2
+
+* time constant at the same corner on a 20% step at 30 nA, for the outputs' allowance of five of it
 alterparam step=1.2
 reset
 save v.xlit.xpd8.vsense#branch vdump7#branch vdump8#branch vdump9#branch

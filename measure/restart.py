@@ -1,4 +1,5 @@
-"""Post script of the restart bench: the bias and the strip's outputs after en rises, drops and a brown-out."""
+"""Post script of the restart bench: the bias and the strip's outputs after en rises, drops and a brown-out,
+and the vtau line after a code change."""
 
 import math
 
@@ -20,6 +21,11 @@ SETTLED_WINDOW = (4e-6, 9e-6)
 OUTPUT_TOLERANCE = 0.1
 REFERENCE_ALLOWANCE = 100e-6
 TAU_COUNT = 5
+
+# code 0 to 3 at 10 us and back at 50 us; an I0 unit's current settles to 1% of the level it holds
+# over the last 5 us before the next change
+CODE_CHANGES = ((10e-6, (45e-6, 50e-6)), (50e-6, (85e-6, 90e-6)))
+CODE_TOLERANCE = 0.01
 
 
 def row_tau():
@@ -55,6 +61,21 @@ def output_restart(time, table, settled, event):
     return None if any(entry is None for entry in times) else max(times)
 
 
+def code_settling():
+    """Settling time of an I0 unit on vtau after each code change, and its current at code 3 over code 0."""
+    with reading("restart_code.dat") as table:
+        time = column(table, "time")
+        unit = column(table, "iunit")
+        settles = []
+        for change, window in CODE_CHANGES:
+            level = window_mean(time, unit, *window)
+            held = time <= window[1]
+            settles.append(scaled(settle_time(time[held], unit[held], level, CODE_TOLERANCE, change), 1e6))
+        before = window_mean(time, unit, 5e-6, CODE_CHANGES[0][0])
+        ratio = window_mean(time, unit, *CODE_CHANGES[0][1]) / before if before > 0 else None
+    return settles, ratio
+
+
 def measure():
     ut_ln8 = thermal_voltage() * math.log(8)
     tau = row_tau()
@@ -73,6 +94,8 @@ def measure():
             ratio = None if output is None or allowance is None else output / allowance
             figures += [("restart_us", scaled(reference, 1e6)), ("vr_over_ut_ln8", slope),
                         ("output_settle_us", scaled(output, 1e6)), ("output_settle_ratio", ratio)]
+    settles, ratio = code_settling()
+    figures += [("vtau_settle_us", settle) for settle in settles] + [("unit_ratio_code3", ratio)]
     return figures
 
 

@@ -204,6 +204,10 @@ def test_restart_post(post):
     assert values(figures, "output_settle_us") == pytest.approx([settle] * count, rel=0.005)
     allowance = 100 + 5 * cases.RESTART_TAU_US
     assert values(figures, "output_settle_ratio") == pytest.approx([settle / allowance] * count, rel=0.005)
+    # down to a quarter: within 1% of it after ln(0.75 / 0.0025) poles; back up: ln(0.75 / 0.01)
+    assert values(figures, "vtau_settle_us") == pytest.approx(
+        [2 * np.log(0.75 / 0.0025), 3 * np.log(0.75 / 0.01)], rel=0.01)
+    assert values(figures, "unit_ratio_code3") == pytest.approx([0.25], rel=1e-3)
 
 
 @pytest.mark.parametrize("slow_pixel", [7, 9])

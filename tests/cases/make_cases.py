@@ -272,6 +272,7 @@ RESTART_OUTPUT_TAU = {7: 20e-6, 8: 30e-6, 9: 25e-6}
 RESTART_OUTPUT_NA = {"3n": {7: 2.5, 8: 2.7, 9: 2.6}, "300n": {7: 62.0, 8: 65.0, 9: 60.0}}
 RESTART_DIP = 0.5
 RESTART_TAU_US = 20.0
+RESTART_CODE_TAU = (2e-6, 3e-6)
 
 
 def restart_settle_us(tau):
@@ -299,6 +300,12 @@ def write_restart(folder, iref=STARTUP_IREF, output_taus=RESTART_OUTPUT_TAU):
                 columns[f"ipix{pixel}"] = value * 1e-9 * np.where(time < start, 1.0, dip)
             write_table(Path(folder) / f"restart_{record}_{level}.dat", columns)
     write_strip_tau(folder, dict.fromkeys(RESTART_OUTPUT_TAU, RESTART_TAU_US), "restart_tau.dat")
+
+    # an I0 unit drops to a quarter at 10 us and comes back at 50 us, each with a pole of its own
+    time = np.unique(np.concatenate((np.linspace(0, 90e-6, 400), [10e-6, 50e-6])))
+    down = 0.25 + 0.75 * np.exp(-np.clip(time - 10e-6, 0, None) / RESTART_CODE_TAU[0])
+    up = 1 - 0.75 * np.exp(-np.clip(time - 50e-6, 0, None) / RESTART_CODE_TAU[1])
+    write_table(Path(folder) / "restart_code.dat", {"time": time, "iunit": 1e-9 * np.where(time < 50e-6, down, up)})
 
 
 # bias_tau bench: one pixel's decay at each code and light level, with an onset of its own per code
