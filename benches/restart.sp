@@ -1,16 +1,15 @@
 * restart: the bias in the whole row after en rises, after en drops for 10 us, after a brown-out and a code change
 .include lit_row.sp
 .param light=3n step=1 vlow=0.3
-.param enstart=1 enfall=1 enrise=2 brownout=1 codeup=1 codedown=2
+.param enfall=1 enrise=2 brownout=1 codeup=1 codedown=2
 
 * Supplies hold their value unless brownout falls inside the record: then both fall to vlow in 10 us,
-* stay there 200 us and come back over 2 ms. en sits on vddd, or at 0 with enstart=0, drops to 0 at
-* enfall and rises to vddd at enrise, with 10 ns edges through 100 ohm. Both code pins rise at codeup
+* stay there 200 us and come back over 2 ms. en sits on vddd, drops to 0 at enfall and rises to vddd
+* at enrise, with 10 ns edges through 100 ohm. Both code pins rise at codeup
 * and fall at codedown, code 0 to 3 and back.
 vdd vdd 0 pwl(0 {vdd} {brownout} {vdd} {brownout+10u} {vlow} {brownout+210u} {vlow} {brownout+2.21m} {vdd})
 vddd vddd 0 pwl(0 {vddd} {brownout} {vddd} {brownout+10u} {vlow} {brownout+210u} {vlow} {brownout+2.21m} {vddd})
-ven ensrc vddd pwl(0 {(enstart-1)*vddd} {enfall} {(enstart-1)*vddd} {enfall+10n} {-vddd} {enrise} {-vddd}
-+ {enrise+10n} 0)
+ven ensrc vddd pwl(0 0 {enfall} 0 {enfall+10n} {-vddd} {enrise} {-vddd} {enrise+10n} 0)
 ren ensrc en 100
 vsel selsrc 0 pwl(0 0 {codeup} 0 {codeup+10n} {vddd} {codedown} {vddd} {codedown+10n} 0)
 rsel0 selsrc sel0 100
@@ -59,13 +58,13 @@ set wr_vecnames
 foreach level 3n 300n
   alterparam light=$level
 
-  * en rises at 10 us after a long time low
-  alterparam enstart=0
+  * en low from 5 us to 105 us. The row's operating point with en low reaches ngspice only through
+  * the transient fallback, so the record starts enabled and holds en low for 100 us.
   alterparam enfall=5u
-  alterparam enrise=10u
+  alterparam enrise=105u
   reset
   save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-  tran 0.2u 280u
+  tran 0.2u 380u
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
   let ipix7 = -i(vdump7)
@@ -74,7 +73,6 @@ foreach level 3n 300n
   wrdata restart_enable_{$level}.dat vdd iref vr ipix7 ipix8 ipix9
 
   * en dropped from 10 us to 20 us while running
-  alterparam enstart=1
   alterparam enfall=10u
   alterparam enrise=20u
   reset

@@ -14,7 +14,7 @@ LEVELS = ("3n", "300n")
 PIXELS = (7, 8, 9)
 
 # event ending each record: en back high, or the supply back at its value
-EVENTS = {"enable": 10e-6, "drop": 20e-6, "brownout": 2.22e-3}
+EVENTS = {"enable": 105e-6, "drop": 20e-6, "brownout": 2.22e-3}
 
 # the enabled row's operating point, before en drops in the drop record
 SETTLED_WINDOW = (4e-6, 9e-6)

@@ -265,8 +265,8 @@ def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE, taus=STARTUP_T
 
 
 # restart bench: the reference and the outputs recover with a pole each after every event
-RESTART_EVENTS = {"enable": 10e-6, "drop": 20e-6, "brownout": 2.22e-3}
-RESTART_ENDS = {"enable": 280e-6, "drop": 290e-6, "brownout": 2.49e-3}
+RESTART_EVENTS = {"enable": 105e-6, "drop": 20e-6, "brownout": 2.22e-3}
+RESTART_ENDS = {"enable": 380e-6, "drop": 290e-6, "brownout": 2.49e-3}
 RESTART_REFERENCE_TAU = {"3n": 4e-6, "300n": 6e-6}
 RESTART_OUTPUT_TAU = {7: 20e-6, 8: 30e-6, 9: 25e-6}
 RESTART_OUTPUT_NA = {"3n": {7: 2.5, 8: 2.7, 9: 2.6}, "300n": {7: 62.0, 8: 65.0, 9: 60.0}}
@@ -285,14 +285,13 @@ def write_restart(folder, iref=STARTUP_IREF, output_taus=RESTART_OUTPUT_TAU):
     resistance = startup_vr_volts() / STARTUP_IREF
     for level, outputs in RESTART_OUTPUT_NA.items():
         for record, event in RESTART_EVENTS.items():
-            start = 10e-6 if record == "drop" else 0.0
+            start = {"enable": 5e-6, "drop": 10e-6}.get(record, 0.0)
             time = np.unique(np.concatenate((np.linspace(0, event, 30),
                                              event + (RESTART_ENDS[record] - event) * np.linspace(0, 1, 200) ** 2)))
             after = np.clip(time - event, 0, None)
             down = (time >= start) & (time < event)
             current = iref * np.where(down, 0.0, 1 - np.exp(-after / RESTART_REFERENCE_TAU[level]))
-            if record == "drop":
-                current = np.where(time < start, iref, current)
+            current = np.where(time < start, iref, current)
             columns = {"time": time, "vdd": np.full(time.size, POWER_VDD), "iref": current,
                        "vr": current * resistance}
             for pixel, value in outputs.items():

@@ -62,6 +62,45 @@ transistor are now ten and three 8 um long fingers of nearly the same width, W/L
 drains 4.3 UT below vdd at 3 nA and ff_hot. The input fingers are 0.32u against 0.3u for the state's, which centres k
 at 0.285 at tt, so the spread over the corners (0.276 to 0.321) stays inside 0.27 to 0.33.
 
+## PH2 input path at 3 nA
+
+At 3 nA the tau bench's fits from 20 us and from 30 us differed by 1.98% at tt, and by 2.1% and 2.3% at slow
+transistors at 85 C and at fast, hot and 1.08 V, where the bench gave no value because the rule is 2%. No single
+pole did this. The light reaches L through five nodes that each carry a nanoampere or less: the photodiode node, the
+flip input, the loop node, the shift node and l_gate. A one-pixel run at tt with the strip's extracted wiring put
+them at 2.0, 1.2, 1.1, 3.7 and 3.2 us (capacitance over conductance). One such pole is gone 20 us after the edge, but
+five in a row leave a tail that still bends the fit. The 63% times after the edge in the same deck at tt were 1.9 us
+on the photodiode node, 3.3 us on the flip input, 4.7 us on the loop node and 6.3 us on the shift node.
+
+The shift node was the slowest. It runs on I0 alone, so its settling time is its capacitance over I0 / n UT at every
+light level, and it carried the shift and charge transistors' 35 fF each and 25 fF of wiring, half of it along the
+loop node's track. The shift and charge transistors are now 1u/4u, the same W/L in a quarter of the area, and the
+shift and loop risers in the strip continue their lower risers, so neither net runs along the loop's channel. The
+shift node's wiring fell from 25.3 to 13.1 fF and its pole to 1.8 us, and the loop node's wiring from 48.8 to 39.2
+fF. k moves by under 0.002, and over five mismatch samples at tt the time-constant sigma read 3.5 to 4.9% and the
+output pattern 19.1 to 31.6%, so the smaller loop transistors cost no visible matching. A shift current of several
+I0 was not used, because it needs more I0 units than the pixel has room for and adds the return unit's mismatch at
+the loop node. The slowest node is now l_gate, whose two 32-segment k*L units run on 0.3 I_in.
+
+In runs of the tau bench on the row with the extracted strip, one corner a run, the two fits at 3 nA then agreed
+within 0.45% at tt, 0.04% at ss_cold, 0.49% at ff_hot, 0.56% at slow transistors and 85 C and 0.62% fast and hot at
+1.08 V. The bench prints each pixel's departure of the 30 us fit from the 20 us fit beside its time constant
+(tau_LEVEL_fit_diff_pct). "Crossings" below has the figures of the whole set.
+
+## PH2 decay at 300 nA
+
+At 300 nA the later fits read longer (20.28, 20.51 and 20.65 us from 20, 30 and 40 us after the edge at tt, the
+same shape at every corner), so that decay is not one exponential. A one-pixel run at 360 nA, with n and the
+specific current of each device taken from a DC sweep of a lone copy, puts the input diode at an inversion
+coefficient of 5.0 at tt (5.7 at ss_cold) and the state transistor at 4.9 (5.5), against the plan's 0.3. The shift
+and charge transistors, which carry I0, sit at 0.02. The time constant is set by C and the charge transistor, which
+stays in weak inversion, so tau itself holds. The input diode and the state transistor only map the loop and state
+voltages to currents through a static curve, and off weak inversion that curve bends the 20% step into a second
+term of the main term's sign that decays at about tau/2, so the early fits read short. A mend would need about 20
+times the W/L of both devices, which would take the I0 units' drains within 4 UT of vdd at 3 nA and ff_hot (see PH2
+static gain above). We leave it: the two 300 nA fits agree within 0.9 to 1.3% against the 2% rule and the ratio of
+time constants over light stays at 1.02 to 1.04.
+
 ## Common-gate level
 
 With self-cascode diodes the PH1 diode sits at 0.24 to 0.56 V, so the common gate's old vcg of 38 mV left it in
@@ -71,11 +110,27 @@ at most 0.84 V at ss_cold, 0.24 V below the supply.
 
 ## Operating point at ss_cold
 
-At ss_cold the row's operating point failed direct iteration, gmin stepping and source stepping, and ngspice's
+At ss_cold the row's operating point first failed direct iteration, gmin stepping and source stepping, and ngspice's
 fallback, a 10 us transient, stopped with every PH2 state node near vdd and L near zero. The edge bench then read
-29% instead of 64%. A gmin of 1e-13 S converges on the row, and the fallback transient now runs 400 us, long enough
-for the state nodes to settle, for the cases where stepping still fails (the strip alone at ss_cold). Both settings
-are in the [spice] section of each configuration.
+29% instead of 64%. A gmin of 1e-13 S converged on the row for a while, and the fallback transient was lengthened to
+400 us so that the state nodes settle when stepping still fails.
+
+With the present pixel the row again reached its operating point at ss_cold only through that fallback, in the edge
+and main benches, which took 468 s and 944 s there against 38 s and 486 s at tt. The cause is the dim pixels beside
+the edge. Their sum is negative, so the PH1 diode carries no current, and its gate, its inner node and the steering
+node rest on leakage far below 1e-13 S at -10 C. Dynamic gmin stepping steps its shunt down to gmin and then removes
+it for one last Newton solve. From 1e-13 S those nodes still had about 0.1 V to go, and that last solve failed with a
+singular matrix. With every node preset to the fallback's solution, plain Newton converged in 19 iterations, so the
+failure lies in the path and not in a missing solution. Presetting only the bias nodes did not help, so the bias's
+zero-current state is not the cause. The fallback also left the dark steering nodes at 0.76 V against an exact 0.85 V.
+
+We now use a gmin of 1e-14 S in every configuration. Dynamic gmin stepping then ends close enough and converges on
+the row at every corner. In this kit gmin reaches only the rppd resistor and the photodiode junction (the MOS model
+keeps its own fixed conductance), so the lower value makes the solution more exact, not less. In runs of one bench at
+one corner, the edge bench at ss_cold took 60 s instead of 469 s and read 62.8% instead of 62.6%, because the
+fallback had left the PH2 states about 0.1 mV short of rest, and the main bench took 480 s instead of 944 s. The
+strip alone with the bias (strip_tau) still fell back at ss_cold with the old bias; see "Bias block" for the run with
+the present one. The 400 us fallback stays in place.
 
 ## Stepdown recovery
 
