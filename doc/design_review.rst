@@ -4,8 +4,10 @@ Design review of the row plan
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases by hand and with small
 numerical models. A second reading of the plan added case 10. The first-cut row was then read as netlists, operating
 points and waveforms at tt, ss_cold and ff_hot, and the readout and drawn-strip additions to the plan were reviewed the
-same way (cases 11 to 20). Cases 21 to 24 come from the review of the drawn strip in the row. Each finding is kept here with the fix we carried into the design and the test or run that
-covers it. Runs named here are the signoff configuration signoff/rosedge.toml, bench
+same way (cases 11 to 20). Cases 21 to 24 come from the review of the drawn strip in the row. Cases 27 to 36 come
+from the review of the row with its rebuilt matching (its waveforms, records and runs of the same netlists at the
+crossings) and of the plan's bias, modes and start-up, and from the work on them. Each finding is kept here with the
+fix we carried into the design and the test or run that covers it. Runs named here are the signoff configuration signoff/rosedge.toml, bench
 and corner as given.
 
 .. list-table::
@@ -224,4 +226,77 @@ and corner as given.
      - None yet, and no remedy was run. A pass gate with a PMOS or a dump pin held near the bus's level would keep
        the node from swinging, and a longer dwell shrinks the error, which decays through the window; the datasheet
        lists it under its limits of use.
-     - main bench at ss_cold (ipix7_na), and a rerun of its deck that saves the steering nodes
+     - main bench at ss_cold (ipix7_na), and a rerun of its deck that saves the steering nodes. The CI run of
+       commit 812e82e read -7.8 nA, and the main bench at ss_cold with a gmin of 1e-14 S (case 29) -7.54 nA.
+   * - 27
+     - At 3 nA the tau fits from 20 us and 30 us differ by 1.98% at tt and ff_hot against the 2% at which a pixel
+       gives no value, and by 2.1% slow at 85 C and 2.3% fast and hot at 1.08 V, where tau_3n_us has no value. Five
+       sub-nA nodes sit between the light and L, and the shift node, biased by I0 alone, was the slowest at 3.7 us.
+     - high
+     - Shift and charge transistors at 1u/4u (same W/L, a quarter of the area) and the shift and loop risers of the
+       strip moved off the loop's channel. The two fits now agree within 0.62% at the locked corners and those two
+       crossings (design notes, "PH2 input path at 3 nA").
+     - tau bench at every corner and in make crossings, which prints tau_LEVEL_fit_diff_pct beside each figure
+   * - 28
+     - At 300 nA the fits from 20, 30 and 40 us read 20.28, 20.51 and 20.65 us at tt, so the decay is not one
+       exponential. The input diode and state transistor run at an inversion coefficient of 5 to 5.7, not the plan's
+       0.3.
+     - low
+     - None. The time constant rests on the charge transistor, which stays at 0.02; the static curve of the input
+       and state devices bends the step into a faster second term. A mend needs about 20 times their W/L, which
+       costs the I0 units' drain headroom at 3 nA and ff_hot (design notes, "PH2 decay at 300 nA").
+     - tau bench (tau_300n_fit_diff_pct), 2% rule
+   * - 29
+     - The edge and main benches reach their operating point at ss_cold only through the transient fallback (468 s
+       and 944 s against 38 s and 486 s at tt). The dim pixels' PH1 gate, inner and steering nodes rest on leakage far
+       below the 1e-13 S gmin, and the last Newton solve after gmin stepping fails from 0.1 V away.
+     - medium
+     - gmin of 1e-14 S in every configuration, which makes the solution more exact in this kit; the fallback stays
+       for safety. The edge bench at ss_cold takes 60 s and reads 62.8% (62.6% from the fallback).
+     - edge and main benches at ss_cold, whose logs show dynamic gmin stepping completed; CI wall time in the README
+   * - 30
+     - Typed figures in the documents went stale: the pixel's height (50 um against a drawn 59.8 um), the dark
+       pixel's bus reading and the CI time.
+     - low
+     - The datasheet takes the pixel's height from the strip's area in its LVS record; the README's figures come
+       from the CI run it names.
+     - make datasheet; README results table
+   * - 31
+     - Across five mismatch samples the row's mean time constant ran from 18.3 to 20.0 us (sigma near 4%), because I0
+       was tapped through one 4.8 um2 NMOS finger.
+     - medium
+     - The tap mirror is 0.5u/10u fingers in strings, 160 um2 on the loop's side and 180 um2 on the vtau sink's,
+       and the vtau diode group has 28 units at code 0. The vtau line current's sigma over mean is 1.44% over 30
+       samples; the kit's rppd mismatch alone spreads I_ref by 1.9%.
+     - bias configuration, tau_line_match (bias_match, 30 fixed seeds)
+   * - 32
+     - The kick capacitor fires only while the supply ramps, so it can't restart the reference after en or a
+       disturbance at a steady supply. A first static start-up compared a copy of I_ref with a zero-VGS leak, about
+       1 pA at ss_cold, and after a 1 us ramp there the reference crept up for over 100 us.
+     - high
+     - The sense node compares the two sides of the K = 8 pair (I_ref/60 from the unit side against I_ref/192 into
+       the degenerated side), so it turns at V(R) = n UT ln 3 at every corner, and a 45 fF MIM holds it low through a
+       ramp. Standing current 0.8 to 1.6 nA.
+     - bias configuration, bias_restart, bias_conducts and startup_standing; startup bench of the row
+   * - 33
+     - At ff_hot the diode-connected vtau group sits at 2.5 to 4 UT of source-gate voltage, in triode, and each on
+       switch loses about 0.8 nA through its gate oxide, so the code ratios read 0.518, 1.92 and 3.68 against 0.5, 2
+       and 4.
+     - high
+     - See the design notes, "Bias block", for the level-shifted group and its state.
+     - bias configuration, ratio_code1 to ratio_code3 at every corner
+   * - 34
+     - A fit of a code's time constant from one tau after the edge reads 10% high at code 1 and ff_hot behind a
+       2.5 us pole.
+     - medium
+     - Each code's fit starts at the later of one tau and 20 us, its repeat at the later of 1.5 tau and 30 us, and
+       both end at eight of its own tau, placed by a first fit on the nominal tau.
+     - bias_tau bench; pytest cases of the code fits, a swapped pair of codes and a record too short
+   * - 35
+     - In the restart bench the row stops with 'timestep too small' at a photodiode junction just after en falls,
+       with KLU; the sparse solver goes on. The row's operating point with en low reaches ngspice only through the
+       transient fallback.
+     - medium
+     - The restart deck selects the sparse solver for itself, and starts enabled with en held low for 100 us. The
+       operating point with en low stays open.
+     - restart bench at every corner

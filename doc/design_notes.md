@@ -349,7 +349,8 @@ devices, about four times a schematic pixel's, so it takes about 0.5 us, and pus
 the bus over a 320 ns window. Pixels with light pull their nodes down with their own current, and the edge rows,
 read on pixels 8 and 15, are not moved. Not mended, and no remedy was run: a pass gate with a PMOS or a dump pin held
 near the bus's level would keep the node from swinging, and since the error decays through the window (12 nA at its
-start, 5.7 nA at its end) a longer dwell at ss_cold shrinks it. The datasheet lists it under its limits of use.
+start, 5.7 nA at its end) a longer dwell at ss_cold shrinks it. The datasheet lists it under its limits of use. The CI run of commit 812e82e read -7.8 nA for the same pixel, and a run of the main bench at ss_cold
+with the operating point reached by gmin stepping ("Operating point at ss_cold") -7.54 nA.
 
 ## Bias block
 
