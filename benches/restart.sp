@@ -58,13 +58,13 @@ set wr_vecnames
 foreach level 3n 300n
   alterparam light=$level
 
-  * en low from 5 us to 105 us. The row's operating point with en low reaches ngspice only through
-  * the transient fallback, so the record starts enabled and holds en low for 100 us.
+  * en low from 5 us to 55 us. The row's operating point with en low reaches ngspice only through
+  * the transient fallback, so the record starts enabled and holds en low for 50 us.
   alterparam enfall=5u
-  alterparam enrise=105u
+  alterparam enrise=55u
   reset
   save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-  tran 0.2u 380u
+  tran 0.2u 235u
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
   let ipix7 = -i(vdump7)
@@ -77,7 +77,7 @@ foreach level 3n 300n
   alterparam enrise=20u
   reset
   save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-  tran 0.2u 290u
+  tran 0.2u 200u
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
   let ipix7 = -i(vdump7)
@@ -92,7 +92,7 @@ foreach level 3n 300n
   reset
   altermod darea tt=0
   save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-  tran 1u 2.49m 0 2u
+  tran 2u 2.4m 0 4u
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
   let ipix7 = -i(vdump7)
@@ -102,29 +102,16 @@ foreach level 3n 300n
   alterparam brownout=1
 end
 
-* code 0 to 3 at 10 us and back at 50 us, at 30 nA
+* code 0 to 3 at 5 us and back at 35 us, at 30 nA
 alterparam light=30n
 alterparam enfall=1
 alterparam enrise=2
-alterparam codeup=10u
-alterparam codedown=50u
+alterparam codeup=5u
+alterparam codedown=35u
 reset
 save vprobetau#branch
-tran 0.1u 90u
+tran 0.1u 60u
 let iunit = -i(vprobetau)
 wrdata restart_code.dat iunit
-alterparam codeup=1
-alterparam codedown=2
-
-* time constant at the same corner on a 20% step at 30 nA, for the outputs' allowance of five of it
-alterparam step=1.2
-reset
-save v.xlit.xpd8.vsense#branch vdump7#branch vdump8#branch vdump9#branch
-tran 0.2u 170u
-let light = i(v.xlit.xpd8.vsense)
-let ipix7 = -i(vdump7)
-let ipix8 = -i(vdump8)
-let ipix9 = -i(vdump9)
-wrdata restart_tau.dat light ipix7 ipix8 ipix9
 .endc
 .end

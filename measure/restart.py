@@ -4,7 +4,6 @@ and the vtau line after a code change."""
 import math
 
 from . import MeasureError
-from .fit import stepped_pixels, time_constant
 from .metrics import settle_time, window_mean
 from .report import reading, run, scaled
 from .startup import SLOPE_HIGH, SLOPE_LOW, TOLERANCE, final, thermal_voltage
@@ -14,34 +13,23 @@ LEVELS = ("3n", "300n")
 PIXELS = (7, 8, 9)
 
 # event ending each record: en back high, or the supply back at its value
-EVENTS = {"enable": 105e-6, "drop": 20e-6, "brownout": 2.22e-3}
+EVENTS = {"enable": 55e-6, "drop": 20e-6, "brownout": 2.22e-3}
 
-# the enabled row's operating point, before en drops in the drop record
-SETTLED_WINDOW = (4e-6, 9e-6)
+# Each record starts at the enabled row's operating point, read over this window. The outputs must
+# then be back within 10% within 100 us plus five time constants; five of the least time constant
+# the specification allows (12 us) make the allowance, so it is never looser than that.
+SETTLED_WINDOW = (1e-6, 4e-6)
 OUTPUT_TOLERANCE = 0.1
-REFERENCE_ALLOWANCE = 100e-6
-TAU_COUNT = 5
+OUTPUT_ALLOWANCE = 100e-6 + 5 * 12e-6
 
-# code 0 to 3 at 10 us and back at 50 us; an I0 unit's current settles to 1% of the level it holds
+# code 0 to 3 at 5 us and back at 35 us; an I0 unit's current settles to 1% of the level it holds
 # over the last 5 us before the next change
-CODE_CHANGES = ((10e-6, (45e-6, 50e-6)), (50e-6, (85e-6, 90e-6)))
+CODE_CHANGES = ((5e-6, (30e-6, 35e-6)), (35e-6, (55e-6, 60e-6)))
 CODE_TOLERANCE = 0.01
 
 
-def row_tau():
-    """Mean time constant of the strip's pixels on the 30 nA step, or None where a pixel gives none."""
-    with reading("restart_tau.dat") as table:
-        time, edge, currents = stepped_pixels(table, PIXELS)
-        taus = [time_constant(time, current, edge) for current in currents.values()]
-    if any(tau is None for tau in taus):
-        return None
-    return sum(taus) / len(taus)
-
-
-def settled_outputs(level):
-    with reading(f"restart_drop_{level}.dat") as table:
-        time = column(table, "time")
-        return {pixel: window_mean(time, column(table, f"ipix{pixel}"), *SETTLED_WINDOW) for pixel in PIXELS}
+def settled_outputs(time, table):
+    return {pixel: window_mean(time, column(table, f"ipix{pixel}"), *SETTLED_WINDOW) for pixel in PIXELS}
 
 
 def reference_restart(time, iref, slope, event):
@@ -71,29 +59,25 @@ def code_settling():
             level = window_mean(time, unit, *window)
             held = time <= window[1]
             settles.append(scaled(settle_time(time[held], unit[held], level, CODE_TOLERANCE, change), 1e6))
-        before = window_mean(time, unit, 5e-6, CODE_CHANGES[0][0])
+        before = window_mean(time, unit, *SETTLED_WINDOW)
         ratio = window_mean(time, unit, *CODE_CHANGES[0][1]) / before if before > 0 else None
     return settles, ratio
 
 
 def measure():
     ut_ln8 = thermal_voltage() * math.log(8)
-    tau = row_tau()
-    allowance = None if tau is None else REFERENCE_ALLOWANCE + TAU_COUNT * tau
-    figures = [("tau_us", scaled(tau, 1e6))]
+    figures = []
     for level in LEVELS:
-        settled = settled_outputs(level)
         for record, event in EVENTS.items():
             with reading(f"restart_{record}_{level}.dat") as table:
                 time = column(table, "time")
-                if allowance is not None and time[-1] <= event + allowance:
+                if time[-1] <= event + OUTPUT_ALLOWANCE:
                     raise MeasureError(f"record ends at {time[-1]:.6g} s, before the outputs' allowance runs out")
                 slope = final(time, column(table, "vr")) / ut_ln8
                 reference = reference_restart(time, column(table, "iref"), slope, event)
-                output = output_restart(time, table, settled, event)
-            ratio = None if output is None or allowance is None else output / allowance
+                output = output_restart(time, table, settled_outputs(time, table), event)
             figures += [("restart_us", scaled(reference, 1e6)), ("vr_over_ut_ln8", slope),
-                        ("output_settle_us", scaled(output, 1e6)), ("output_settle_ratio", ratio)]
+                        ("output_settle_us", scaled(output, 1e6))]
     settles, ratio = code_settling()
     figures += [("vtau_settle_us", settle) for settle in settles] + [("unit_ratio_code3", ratio)]
     return figures

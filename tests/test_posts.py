@@ -198,15 +198,12 @@ def test_restart_post(post):
     reference = [cases.RESTART_REFERENCE_TAU[level] * 1e6 * np.log(1 / 0.02)
                  for level in cases.RESTART_OUTPUT_NA for _ in cases.RESTART_EVENTS]
     settle = cases.restart_settle_us(max(cases.RESTART_OUTPUT_TAU.values()))
-    assert values(figures, "tau_us") == pytest.approx([cases.RESTART_TAU_US], rel=0.005)
     assert values(figures, "restart_us") == pytest.approx(reference, rel=0.005)
     assert values(figures, "vr_over_ut_ln8") == pytest.approx([cases.STARTUP_SLOPE] * count, rel=1e-3)
     assert values(figures, "output_settle_us") == pytest.approx([settle] * count, rel=0.005)
-    allowance = 100 + 5 * cases.RESTART_TAU_US
-    assert values(figures, "output_settle_ratio") == pytest.approx([settle / allowance] * count, rel=0.005)
     # down to a quarter: within 1% of it after ln(0.75 / 0.0025) poles; back up: ln(0.75 / 0.01)
     assert values(figures, "vtau_settle_us") == pytest.approx(
-        [2 * np.log(0.75 / 0.0025), 3 * np.log(0.75 / 0.01)], rel=0.01)
+        [2 * np.log(0.75 / 0.0025), 1.5 * np.log(0.75 / 0.01)], rel=0.01)
     assert values(figures, "unit_ratio_code3") == pytest.approx([0.25], rel=1e-3)
 
 
@@ -286,7 +283,7 @@ FAULTS = {
 @pytest.mark.parametrize("bench, name", [("edge", "edge.dat"), ("tau", "tau_30n.dat"), ("main", "main.dat"),
                                          ("startup", "startup_slow_300n.dat"),
                                          ("strip_tau", "strip_tau.dat"), ("restart", "restart_drop_3n.dat"),
-                                         ("restart", "restart_tau.dat"), ("bias_tau", "bias_tau_code2_30n.dat")])
+                                         ("restart", "restart_brownout_300n.dat"), ("bias_tau", "bias_tau_code2_30n.dat")])
 def test_unreadable_file_fails_the_post(post, tmp_path, fault, bench, name):
     folder = copy_case(bench, tmp_path)
     path = folder / name

@@ -265,14 +265,13 @@ def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE, taus=STARTUP_T
 
 
 # restart bench: the reference and the outputs recover with a pole each after every event
-RESTART_EVENTS = {"enable": 105e-6, "drop": 20e-6, "brownout": 2.22e-3}
-RESTART_ENDS = {"enable": 380e-6, "drop": 290e-6, "brownout": 2.49e-3}
+RESTART_EVENTS = {"enable": 55e-6, "drop": 20e-6, "brownout": 2.22e-3}
+RESTART_ENDS = {"enable": 235e-6, "drop": 200e-6, "brownout": 2.4e-3}
 RESTART_REFERENCE_TAU = {"3n": 4e-6, "300n": 6e-6}
 RESTART_OUTPUT_TAU = {7: 20e-6, 8: 30e-6, 9: 25e-6}
 RESTART_OUTPUT_NA = {"3n": {7: 2.5, 8: 2.7, 9: 2.6}, "300n": {7: 62.0, 8: 65.0, 9: 60.0}}
 RESTART_DIP = 0.5
-RESTART_TAU_US = 20.0
-RESTART_CODE_TAU = (2e-6, 3e-6)
+RESTART_CODE_TAU = (2e-6, 1.5e-6)
 
 
 def restart_settle_us(tau):
@@ -285,9 +284,9 @@ def write_restart(folder, iref=STARTUP_IREF, output_taus=RESTART_OUTPUT_TAU):
     resistance = startup_vr_volts() / STARTUP_IREF
     for level, outputs in RESTART_OUTPUT_NA.items():
         for record, event in RESTART_EVENTS.items():
-            start = {"enable": 5e-6, "drop": 10e-6}.get(record, 0.0)
-            time = np.unique(np.concatenate((np.linspace(0, event, 30),
-                                             event + (RESTART_ENDS[record] - event) * np.linspace(0, 1, 200) ** 2)))
+            start = {"enable": 5e-6, "drop": 10e-6, "brownout": 10e-6}[record]
+            time = np.unique(np.concatenate((np.linspace(0, 20e-6, 40), np.linspace(0, event, 30),
+                                             event + (RESTART_ENDS[record] - event) * np.linspace(0, 1, 400) ** 2)))
             after = np.clip(time - event, 0, None)
             down = (time >= start) & (time < event)
             current = iref * np.where(down, 0.0, 1 - np.exp(-after / RESTART_REFERENCE_TAU[level]))
@@ -298,13 +297,11 @@ def write_restart(folder, iref=STARTUP_IREF, output_taus=RESTART_OUTPUT_TAU):
                 dip = np.where(time < event, 1 - RESTART_DIP, 1 - RESTART_DIP * np.exp(-after / output_taus[pixel]))
                 columns[f"ipix{pixel}"] = value * 1e-9 * np.where(time < start, 1.0, dip)
             write_table(Path(folder) / f"restart_{record}_{level}.dat", columns)
-    write_strip_tau(folder, dict.fromkeys(RESTART_OUTPUT_TAU, RESTART_TAU_US), "restart_tau.dat")
-
-    # an I0 unit drops to a quarter at 10 us and comes back at 50 us, each with a pole of its own
-    time = np.unique(np.concatenate((np.linspace(0, 90e-6, 400), [10e-6, 50e-6])))
-    down = 0.25 + 0.75 * np.exp(-np.clip(time - 10e-6, 0, None) / RESTART_CODE_TAU[0])
-    up = 1 - 0.75 * np.exp(-np.clip(time - 50e-6, 0, None) / RESTART_CODE_TAU[1])
-    write_table(Path(folder) / "restart_code.dat", {"time": time, "iunit": 1e-9 * np.where(time < 50e-6, down, up)})
+    # an I0 unit drops to a quarter at 5 us and comes back at 35 us, each with a pole of its own
+    time = np.unique(np.concatenate((np.linspace(0, 60e-6, 400), [5e-6, 35e-6])))
+    down = 0.25 + 0.75 * np.exp(-np.clip(time - 5e-6, 0, None) / RESTART_CODE_TAU[0])
+    up = 1 - 0.75 * np.exp(-np.clip(time - 35e-6, 0, None) / RESTART_CODE_TAU[1])
+    write_table(Path(folder) / "restart_code.dat", {"time": time, "iunit": 1e-9 * np.where(time < 35e-6, down, up)})
 
 
 # bias_tau bench: one pixel's decay at each code and light level, with an onset of its own per code
