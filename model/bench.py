@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
+from measure.bias_tau import CODES, NOMINAL_TAU, code_tau
 from measure.fit import edge_time, time_constant
 from measure.metrics import edge_excess_pct, onset_ratio
 from measure.report import printed, run
@@ -137,6 +138,46 @@ def block_parameters(sim):
     return parameters, dc
 
 
+# The same pixel with the code pins on vddd levels through 100 ohm, as a chip's logic drives them
+CODED_PIXEL = """
+.param light=30n after=36n sel0=0 sel1=0
+vsel0 selsource0 0 {sel0*vddd}
+rsel0 selsource0 tau_sel0 100
+vsel1 selsource1 0 {sel1*vddd}
+rsel1 selsource1 tau_sel1 100
+xbias vtau vstd vcg tau_sel0 tau_sel1 vddd vdd vddd 0 cgm_bias
+xpd pd 0 photodiode light={light} after={after} tedge=5u
+vdump dump 0 {vdd}
+xpix pd dnode dnode dnode vsm vh vtau vstd vcg low iout dump vdd vddd 0 pixel
+"""
+
+# Each record runs past eight of its code's time constant at ss_cold. A step limit of a twentieth of the
+# nominal tau reads the same time constant as one of a hundredth within 0.1%, in less than half the time.
+CODE_RECORDS = {1: ("0.5u", "120u"), 2: ("2u", "430u"), 3: ("4u", "850u")}
+
+
+def code_time_constant(table, code):
+    """PH2's time constant at a code, from a record of the light and the output diode's current."""
+    time = table["time"]
+    tau, departure = code_tau(time, table["ldiode"], edge_time(time, table["light"]), CODES[code] * NOMINAL_TAU)
+    if tau is None:
+        reason = "a fit failed" if departure is None else f"the two fits are {departure:.2g}% apart"
+        raise MeasureError(f"ph2_codes: PH2's time constant at code {code} can't be read ({reason})")
+    return tau
+
+
+def code_parameters(sim):
+    """PH2's own time constant at codes 1 to 3, on the same 20% step at 30 nA as at code 0."""
+    control = []
+    for code, (step, stop) in CODE_RECORDS.items():
+        control += [f"alterparam sel0={code & 1}", f"alterparam sel1={code >> 1}", "reset",
+                    f"save v.xpd.vsense#branch {current('xpix.xph2.xlout.xtop')}", f"tran {step} {stop}",
+                    "let light = abs(i(v.xpd.vsense))", f"let ldiode = abs({current('xpix.xph2.xlout.xtop')})",
+                    f"wrdata ph2_code{code}.dat light ldiode"]
+    sim.run("ph2_codes", CODED_PIXEL, "\n".join(control))
+    return {code: code_time_constant(sim.table(f"ph2_code{code}.dat"), code) for code in CODE_RECORDS}
+
+
 def diffusor_lambda(sim):
     """Space constant of the diffusor network alone, from the spread of 30 nA put into one node on 30 nA."""
     lines = []
@@ -250,9 +291,13 @@ def measure():
     sim = Simulator()
     parameters, dc = block_parameters(sim)
     parameters["lambda"] = diffusor_lambda(sim)
+    code_taus = code_parameters(sim)
+    parameters |= {f"ratio{code}": tau / parameters["tau"] for code, tau in code_taus.items()}
 
-    figures = [("tau_block_us", parameters["tau"] * 1e6), ("a", parameters["a"]), ("k", parameters["k"]),
-               ("is_na", parameters["is"] * 1e9), ("gain", parameters["gain"]), ("lambda", parameters["lambda"])]
+    figures = [("tau_block_us", parameters["tau"] * 1e6)]
+    figures += [(f"tau_block_code{code}_us", tau * 1e6) for code, tau in code_taus.items()]
+    figures += [("a", parameters["a"]), ("k", parameters["k"]), ("is_na", parameters["is"] * 1e9),
+                ("gain", parameters["gain"]), ("lambda", parameters["lambda"])]
     figures += [(name, parameters[name]) for name in ("copy_ph1", "copy_dif", "copy_ph2")]
 
     # time constant: the same 20% step at 30 nA and the same fit as the tau bench

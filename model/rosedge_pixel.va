@@ -12,6 +12,9 @@ module rosedge_pixel(pd, dnode, dleft, dright, out);
 
     // from the block runs at the corner
     parameter real tau = 20e-6 from (0:inf);
+    parameter real ratio1 = 0.5 from (0:inf);
+    parameter real ratio2 = 2 from (0:inf);
+    parameter real ratio3 = 4 from (0:inf);
     parameter real a = 0.5 from [0:1];
     parameter real k = 0.3 from [0:1];
     parameter real is = 2e-9 from [0:inf);
@@ -21,6 +24,9 @@ module rosedge_pixel(pd, dnode, dleft, dright, out);
     parameter real copy_dif = 1 from (0:inf);
     parameter real copy_ph2 = 1 from (0:inf);
 
+    // time-constant code, tau_sel[1:0]; ratio1 to ratio3 are tau at codes 1 to 3 over tau at code 0
+    parameter integer code = 0 from [0:3];
+
     // The light enters through 1 kohm, so 300 nA lifts the input by 0.3 mV.
     parameter real rin = 1e3 from (0:inf);
     // corner of the clamp, far below I_s
@@ -28,7 +34,7 @@ module rosedge_pixel(pd, dnode, dleft, dright, out);
 
     localparam real gv = 1e-6;
 
-    real light, glat, h, l, total, ph1;
+    real light, glat, h, l, total, ph1, tau_code;
 
     analog begin
         // photo input and its three copies
@@ -43,8 +49,14 @@ module rosedge_pixel(pd, dnode, dleft, dright, out);
         I(dright, dnode) <+ 0.5 * glat * V(dright, dnode);
         h = gv * V(dnode);
 
-        // PH2: tau dL/dt = I_in - L
-        I(state) <+ gv * V(state) - copy_ph2 * light + ddt(gv * tau * V(state));
+        // PH2: tau_code dL/dt = I_in - L
+        case (code)
+            1: tau_code = ratio1 * tau;
+            2: tau_code = ratio2 * tau;
+            3: tau_code = ratio3 * tau;
+            default: tau_code = tau;
+        endcase
+        I(state) <+ gv * V(state) - copy_ph2 * light + ddt(gv * tau_code * V(state));
         l = gv * V(state);
 
         // PH1: the sum, clamped at zero

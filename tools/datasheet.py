@@ -2,7 +2,7 @@
 
 Usage: python -m tools.datasheet SIGNOFF_FOLDER RUN_LABEL (from the project's root)
 
-SIGNOFF_FOLDER holds rosedge/ and strip/ as `signoff run` leaves them (report.json, spec/values.csv and each
+SIGNOFF_FOLDER holds rosedge/, strip/ and bias/ as `signoff run` leaves them (report.json, spec/values.csv and each
 bench's run folders). RUN_LABEL names the run in the datasheet, for example the CI run and its commit.
 """
 
@@ -26,6 +26,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 PITCH_UM = 40
 STRIP_PIXELS = 3
 LEVELS = ("3n", "10n", "30n", "100n", "300n")
+CODES = (0, 1, 2, 3)
+CODE_LEVELS = ("3n", "30n", "300n")
+NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 
 # Where each row is read. Every bench of the row runs the transistor row with the extracted strip as
 # pixels 7 to 9, except the ones listed here.
@@ -222,7 +225,9 @@ def model_table(folder):
 
 
 def parameter_table(folder):
-    names = [("tau_block_us", "PH2 time constant (us)"), ("copy_dif", "diffusor copies of the input"),
+    names = [("tau_block_us", "PH2 time constant (us)")]
+    names += [(f"tau_block_code{code}_us", f"PH2 time constant at code {code} (us)") for code in CODES[1:]]
+    names += [("copy_dif", "diffusor copies of the input"),
              ("a", "a, against the H diodes, which carry those copies"), ("k", "k"), ("is_na", "I_s (nA)"),
              ("gain", "readout gain"), ("lambda", "diffusor space constant (pixels)")]
     found = {corner: dict(bench_figures(folder, "model", corner, "command.log")) for corner in CORNERS}
@@ -234,6 +239,57 @@ def parameter_table(folder):
         cells = [f"{found[corner][name]:.4g}" for corner in CORNERS]
         lines.append(f"| {about} | " + " | ".join(cells) + " |")
     return "\n".join(lines)
+
+
+def code_figures(bias):
+    """PH2's time constant in us by code and light level at tt, and at code 0 and 30 nA, from the bias_tau bench."""
+    found = dict(bench_figures(bias, "bias_tau", "tt"))
+    names = [f"tau_code{code}_{level}_us" for code in CODES for level in CODE_LEVELS] + ["tau_us"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        PROBLEMS.append(f"bias_tau bench at tt printed no {', '.join(missing)}")
+        return None, None
+    taus = {(code, level): found[f"tau_code{code}_{level}_us"] for code in CODES for level in CODE_LEVELS}
+    return taus, found["tau_us"]
+
+
+def bias_netlist(bias):
+    """Whether the bias_tau row at tt ran on the bias's schematic or on its extracted layout."""
+    path = bias / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as stream:
+            kinds = {entry["netlist"] for entry in csv.DictReader(stream)
+                     if entry.get("row") == "bias_tau" and entry.get("where", "").split()[:1] == ["tt"]}
+    except (OSError, KeyError, csv.Error) as error:
+        PROBLEMS.append(f"{path} can't be read ({error})")
+        return "unknown"
+    if len(kinds) != 1 or not kinds <= NETLISTS.keys():
+        PROBLEMS.append(f"{path}: the bias_tau row at tt names no single netlist ({', '.join(sorted(kinds)) or 'none'})")
+        return "unknown"
+    return NETLISTS[kinds.pop()]
+
+
+def code_table(taus, reference):
+    lines = ["| Code | tau_sel1 | tau_sel0 | 3 nA (us) | 30 nA (us) | 300 nA (us) | Over code 0, 30 nA |",
+             "|---|---|---|---|---|---|---|"]
+    for code in CODES:
+        cells = [f"{taus[code, level]:.2f}" for level in CODE_LEVELS]
+        lines.append(f"| {code} | {code >> 1} | {code & 1} | " + " | ".join(cells) +
+                     f" | {taus[code, '30n'] / reference:.3f} |")
+    return "\n".join(lines)
+
+
+def plot_codes(taus, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=110)
+    light = [3, 30, 300]
+    for code in CODES:
+        axes.plot(light, [taus[code, level] for level in CODE_LEVELS], marker="o", label=f"code {code}")
+    axes.set_xscale("log")
+    axes.set_yscale("log")
+    axes.set_xlabel("light (nA)")
+    axes.set_ylabel("PH2 time constant (us)")
+    finish(figure, axes, "Time constant at each code, tt, one schematic pixel on the bias", path)
 
 
 def dark_pixel(folder):
@@ -292,6 +348,8 @@ constant-gm reference, so n and UT cancel and the time constant holds at about 2
 | sel0 to sel15 | in | pixel selects from the sequencer, high puts the pixel's output on iout |
 | iout | out | bus current, into a transimpedance input held near 0.6 V |
 | idump0 to idump15 | out | each pixel's output while it is not selected, tied to vdd on a chip |
+| tau_sel0, tau_sel1 | in | time-constant code on vddd levels, tied low for the results below |
+| en | in | bias enable on vddd levels, tied high for the results below |
 
 The sequencer (rtl/scan_sequencer.sv) has clk (50 MHz), rst_n, run and dwell (8 bits, clock cycles per pixel
 minus one) in, and sel (16), index (4) and frame out.
@@ -325,11 +383,25 @@ The drawn strip alone (pixels 7 to 9 with the bias):
 
 ![Edge profile](datasheet_edge.png)
 
+## Time-constant code
+
+The code, 2 tau_sel1 + tau_sel0, switches unit blocks into the bias's vtau diode group, so the mirror ratio M
+in tau = M R C / ln 8 changes by whole units and R, C and n UT stay as they are. Codes 1, 2 and 3 give half,
+twice and four times the time constant of code 0. The table below is read at tt on the bias configuration's
+own bench, with one schematic pixel on the {bias_netlist} bias and a 20% light step. Each code's fit starts
+at the later of one tau and 20 us after the edge and ends at eight tau, so the input's own pole at 3 nA does
+not pull the short code's reading.
+
+{codes}
+
+![PH2 time constant at each code](datasheet_codes.png)
+
 ## Model
 
 The Verilog-A pixel (model/rosedge_pixel.va) takes its parameters from runs of the schematic blocks at each
-corner. It is compared with the extracted strip on the time constant and the onset ratio, and with the
-transistor row on the edge excess.
+corner. Its parameter code selects the time constant, which is PH2's own at code 0 times ratio1, ratio2 or
+ratio3, the block runs' time constants at codes 1 to 3 over the one at code 0. It is compared at code 0 with
+the extracted strip on the time constant and the onset ratio, and with the transistor row on the edge excess.
 
 {parameters}
 
@@ -372,7 +444,7 @@ def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     folder, run = Path(sys.argv[1]), sys.argv[2]
-    rosedge, strip = folder / "rosedge", folder / "strip"
+    rosedge, strip, bias = folder / "rosedge", folder / "strip", folder / "bias"
     import matplotlib
     matplotlib.use("Agg")
 
@@ -384,11 +456,16 @@ def main():
     plots = {"datasheet_tau.png": plot_tau, "datasheet_onset.png": plot_onset, "datasheet_edge.png": plot_edge}
     for file_name, plot in plots.items():
         plot(rosedge, scratch / file_name)
+    code_taus, code_reference = code_figures(bias)
+    if code_taus:
+        plot_codes(code_taus, scratch / "datasheet_codes.png")
+        plots["datasheet_codes.png"] = plot_codes
     st = spacetime_figures()
     text = TEMPLATE.format(
         run=run, results=results_table(rows, values(rosedge), rosedge, "rosedge", pending),
         strip=results_table(strip_rows, values(strip), strip, "strip", pending),
         parameters=parameter_table(rosedge), model=model_table(rosedge),
+        codes=code_table(code_taus, code_reference) if code_taus else "", bias_netlist=bias_netlist(bias),
         dark_pixel=f"{dark_pixel(rosedge):.1f}", pitch=PITCH_UM, height=f"{pixel_height(strip):.1f}",
         st_onset=f"{st.get('onset_ratio', float('nan')):.2f}", st_edge=f"{st.get('bar_edge_excess_pct', float('nan')):.1f}",
         st_dark=f"{st.get('offset_dark_us', float('nan')):.0f}", st_recovery=f"{st.get('offset_recovery_us', float('nan')):.0f}")
