@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/rosedge.toml
-BENCHES := tau onset edge stepdown readout mismatch power startup loop model main
+BENCHES := tau onset edge stepdown readout mismatch power startup loop restart model main
 CORNERS := tt ss_cold ff_hot
 
 include mk/rtl.mk
@@ -48,6 +48,7 @@ test:
 # every configuration, the drawn strip's first: the row reads the strip's extracted netlist
 signoff: rtl layout-gds model
 	$(SIGNOFF) run signoff/strip.toml
+	$(SIGNOFF) run signoff/bias.toml
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff

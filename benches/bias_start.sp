@@ -58,9 +58,10 @@ let ibias = i(vbias)
 let istart = abs(@n.xbias.xinject.nsg13_lv_pmos[ids]) + abs(@n.xbias.xsensedown.xf1.nsg13_lv_nmos[ids])
 wrdata bias_start_fast.dat vdd en iref vr ibias istart
 
-* 1 ms ramp
+* 1 ms ramp. The PWL of en needs rising times, so its rise moves past the record.
 alterparam ramp=1m
 alterparam enlow=0
+alterparam enrise=2m
 reset
 altermod darea tt=0
 save vdd en vbias#branch xbias.degen @n.xbias.xunit.nsg13_lv_pmos[ids]
@@ -75,6 +76,7 @@ wrdata bias_start_slow.dat vdd en iref vr ibias istart
 * en rises at 60 us
 alterparam ramp=1u
 alterparam enlow=1
+alterparam enrise=60u
 reset
 altermod darea tt=0
 save vdd en vbias#branch xbias.degen @n.xbias.xunit.nsg13_lv_pmos[ids]
