@@ -30,14 +30,20 @@ corners: rtl layout-gds model
 # reads as missed at every crossing, so the runs go on past a miss (exit 1) but stop on a configuration
 # that can't be read (exit 2); read the other rows in the output
 CROSSING := build/cross/crossing.toml
+BIAS_CROSSING := build/cross/bias_crossing.toml
 crossings: rtl layout-gds
 	mkdir -p build/cross
 	cat $(CONFIG) benches/crossings.toml > $(CROSSING)
+	cat signoff/bias.toml benches/crossings.toml > $(BIAS_CROSSING)
 	$(SIGNOFF) sim $(CROSSING) tau onset edge startup --corner ss_fastpassives,ff_slowpassives --out build/cross/passives || [ $$? -eq 1 ]
 	$(SIGNOFF) sim $(CONFIG) tau onset edge --corner ff_hot --at vdd=1.08 --at vddd=1.08 --out build/cross/ff-hot-low || [ $$? -eq 1 ]
 	$(SIGNOFF) sim $(CONFIG) startup --corner ff_hot --at vdd=1.08 --out build/cross/ff-hot-low-startup || [ $$? -eq 1 ]
 	$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ss_cold --at temp=85 --out build/cross/ss-hot || [ $$? -eq 1 ]
 	$(SIGNOFF) sim $(CONFIG) tau onset edge startup --corner ff_hot --at temp=-10 --out build/cross/ff-cold || [ $$? -eq 1 ]
+	$(SIGNOFF) sim $(BIAS_CROSSING) bias_tau bias_start --corner ss_fastpassives,ff_slowpassives --out build/cross/bias-passives || [ $$? -eq 1 ]
+	$(SIGNOFF) sim signoff/bias.toml bias_tau bias_start --corner ff_hot --at vdd=1.08 --at vddd=1.08 --out build/cross/bias-ff-hot-low || [ $$? -eq 1 ]
+	$(SIGNOFF) sim signoff/bias.toml bias_tau bias_start --corner ss_cold --at temp=85 --out build/cross/bias-ss-hot || [ $$? -eq 1 ]
+	$(SIGNOFF) sim signoff/bias.toml bias_tau bias_start --corner ff_hot --at temp=-10 --out build/cross/bias-ff-cold || [ $$? -eq 1 ]
 
 mc: rtl layout-gds
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 5 --out build/mc

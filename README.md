@@ -19,6 +19,12 @@ gate area as the pair. The readout's gain of 5, a = 0.5 and the PH2 weight k are
 to 300 nA at every corner. Pixels 7 to 9 are drawn as one strip at a 40 um pitch,
 and every bench of the row runs with the strip's extracted netlist in place.
 
+The bias taps I0 through a mirror of matched 0.5u/10u NMOS strings into a diode group of the pixel's own I0 units,
+and a static start-up compares the two sides of the reference's K = 8 pair, so it starts the reference from a
+supply ramp, from en and at a steady supply alike. Two mode pins select the time constant by whole units of that
+group (10, 20, 40 or 80 us at tt), and en powers the bias down. The bias is judged alone, with one schematic pixel,
+in signoff/bias.toml, and inside the row by the restart bench.
+
 ## Block diagram
 
 ```
@@ -105,7 +111,7 @@ each caught in the same run. signoff/pending lists every open item with its reas
 
 ```
 make sim      # every bench of the row once at typical, the main bench with the sequencer in d_cosim
-make check    # pytest of the measurement code, then signoff run on signoff/strip.toml and signoff/rosedge.toml
+make check    # pytest of the measurement code, then signoff run on the strip, the bias and the row
 ```
 
 `make corners` runs every bench at the three corners, `make crossings` the shortest benches where the corners leave
@@ -136,7 +142,7 @@ it can and runs `make check`.
 | model/ | the Verilog-A pixel, the model bench that fits it and compares it with the transistors, and the space-time record |
 | rtl/ | the pixel-select sequencer, its d_cosim wrapper and its self-checking bench |
 | tests/ | pytest cases on synthetic waveforms, inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the sign-off configurations of the row and of the drawn strip, their locked limits and the pending list |
+| signoff/ | the sign-off configurations of the row, the drawn strip and the bias, their locked limits and the pending list |
 | doc/ | the datasheet and its plots (made by `make datasheet`), the design review table, the design notes, the space-time record and the strip's layout picture |
 | tools/ | the datasheet generator |
 

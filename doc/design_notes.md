@@ -357,9 +357,70 @@ with the operating point reached by gmin stepping ("Operating point at ss_cold")
 The kit's PMOS model is valid up to 10 um a finger, so every wide PMOS of the reference is built from 10u/1u fingers
 and ratios are set by finger count. The kit's n is 1.22 to 1.30 rather than 1.38, so R is 332 kohm (655 um of rppd)
 for 200 nA. W/L 40 for the reference unit gave an inversion coefficient of 0.03, so it is W/L 100 (0.015 at ff_hot).
-A static pull-up start-up would carry 0.7 uA at ff_hot even at minimum size, so the start-up is a 150 fF kick
-capacitor on the supply ramp with no standing current. The NMOS mirror of the reference is cascoded for the same
-drain-voltage reason as in the pixel.
+The NMOS mirror of the reference is cascoded for the same drain-voltage reason as in the pixel.
+
+### Matching of I0 from die to die
+
+Across five mismatch samples the row's mean time constant ran from 18.3 to 20.0 us (sigma near 4%), because I0 was
+tapped from the reference through one 0.478u/10u NMOS finger. Every NMOS of the tap mirror is now the same
+0.5u/10u finger, and ratios are set by strings in series and parallel, since in weak inversion a string of s
+fingers acts as one device of s times the length. The loop's diode and mirror are sixteen strings of two fingers
+(160 um2 a side), the vtau sink is six strings of six (180 um2, I_ref / 8) and the vstd sink two strings of four
+(I_ref / 16, I_s = 2.1 nA). Every cascode is a 1u/10u finger at the same current density. The vtau diode group holds
+28 of the pixel's own I0 units at code 0, so M is 8 times the unit count, 224 by count and 228 measured at tt. In
+30 fixed-seed samples at tt the vtau line current spreads by 1.44% (sigma over mean, signoff sim of bias_match, the
+row tau_line_match). The kit's rppd mismatch alone spreads I_ref by about 1.9%.
+
+### Static start-up
+
+The kick capacitor of the first bias fired only while the supply ramped, so it could not restart the reference
+after en rose or after a disturbance at a steady supply. The first static start-up copied I_ref / 10 onto a sense
+node against a zero-VGS NMOS leak, and a PMOS injector gated by that node pushed current into the cascode diode.
+The leak spans about a thousand times over the corners and is near 1 pA at ss_cold. During a 1 us ramp there the
+sense node was coupled high, the leak could not pull it back, and the reference crept up on its own loop gain for
+about 135 us. The sense node now compares the two sides of the K = 8 pair: a unit-side copy of I_ref / 60 pulls it
+up and a degenerated-side sink of I_ref / 192 (24 mirror fingers in series) pulls it down. The two sides carry equal
+currents only at V(R) = n UT ln 8, so the node goes high only once V(R) is above n UT ln 3.2, at every corner. A 45
+fF MIM capacitor to vss keeps the node low through a supply ramp, so the injector fires as soon as the supply is up.
+With one pixel (bias_start) the reference restarts in 9 to 11 us after a 1 us ramp and after en rises, at the three
+corners and at slow and 85 C and fast at -10 C with 1.08 V, with 0.8 to 1.6 nA of standing current. The comparator
+discharges quickly only from a low sense node, which is the state after a ramp or after en was low, so a reference
+stopped by a disturbance while en stays high would come back only at tens of pA at ss_cold.
+
+### Enable
+
+With en low, pgate, vtau and vstd are pulled to vdd and ngate, the cascode node, the mirror node and both sink inner
+nodes to vss, and the group switches close, so no node of the bias floats. The bias then draws 5.4 nA at tt
+(bias_start, its own supply source) against 10 nA allowed at 27 C, and 132 nA at ff_hot, where the limit does not
+apply. The row's operating point with en low reaches ngspice only through the transient
+fallback, so the restart bench starts enabled and holds en low for 50 us before it rises. With KLU that record
+stopped with 'timestep too small' at a photodiode junction just after en fell, and the sparse solver goes on, so
+the restart deck selects it for itself.
+
+### Time-constant code
+
+The vtau diode group is built from blocks of 14 units: block a is always in, and blocks b, c (two) and d (four)
+join through PMOS switches in their drains, for 14, 28, 56 and 112 units at codes 1, 0, 2 and 3. Mode logic on vddd
+(inverters, a NOR2, a NOR3 and an AOI21) drives the switches. The one-pixel bias_tau bench reads tau(code) over
+tau(0) of 0.509, 1.987 and 3.905 at tt and 0.528, 1.882 and 3.458 at ff_hot (signoff sim of bias_tau, one corner a
+run), so the ratio rows miss at ff_hot. There the group's source-gate voltage is 0.12 V at code 0 and 0.076 V at
+code 3, 2.5 to 4 UT, so the diode-connected units run in weak-inversion triode while each pixel's unit is saturated,
+and each 1u/4u switch that is on loses about 0.8 nA through its gate oxide, current that leaves between the units
+and the sink. Three attempts are recorded:
+
+1. The diode-connected group with 1u/4u switches (a 1u/0.13u switch left open leaked 4 nA into vtau at ff_hot):
+   0.528, 1.882 and 3.458 at ff_hot, the design as it stands.
+2. The units' drains on a node of their own, one PMOS source-follower VSG below vtau (two 10u/1u fingers in their
+   own well on I_ref / 5), 0.3u/1u switches each in its own well, and 600 fF on that node: per-unit ratios within
+   their limits at five corners and crossings by operating point, but vtau overshot by 34 to 57 mV on a code step.
+3. The same with four follower fingers (80 nA) and 2.4 pF: bias_tau read 0.508 to 0.509, 1.987 to 1.989 and 3.961
+   to 3.998 at tt, ss_cold and ff_hot, with 78 to 82 degrees of loop phase margin and a code step settling to 1% in
+   20 us, but the whole row's operating point at ss_cold then failed every stepping method and fell back to the
+   transient (edge bench), so it was not taken.
+
+The ratio rows stay on signoff/pending with these figures. A level shift that the operating point finds at every
+corner (for example a PTAT shift from two PMOS at a density ratio near 200, or a nodeset-free start of the follower
+loop) is the next step.
 
 ## Crossings
 
