@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/rosedge.toml
-BENCHES := tau onset edge stepdown readout mismatch power startup loop restart model main
+BENCHES := tau onset edge stepdown readout mismatch power startup loop restart_3n restart_300n model main
 CORNERS := tt ss_cold ff_hot
 
 include mk/rtl.mk

@@ -9,7 +9,6 @@ from .report import reading, run, scaled
 from .startup import SLOPE_HIGH, SLOPE_LOW, TOLERANCE, final, thermal_voltage
 from .waveform import column
 
-LEVELS = ("3n", "300n")
 PIXELS = (7, 8, 9)
 
 # event ending each record: en back high, or the supply back at its value
@@ -67,17 +66,16 @@ def code_settling():
 def measure():
     ut_ln8 = thermal_voltage() * math.log(8)
     figures = []
-    for level in LEVELS:
-        for record, event in EVENTS.items():
-            with reading(f"restart_{record}_{level}.dat") as table:
-                time = column(table, "time")
-                if time[-1] <= event + OUTPUT_ALLOWANCE:
-                    raise MeasureError(f"record ends at {time[-1]:.6g} s, before the outputs' allowance runs out")
-                slope = final(time, column(table, "vr")) / ut_ln8
-                reference = reference_restart(time, column(table, "iref"), slope, event)
-                output = output_restart(time, table, settled_outputs(time, table), event)
-            figures += [("restart_us", scaled(reference, 1e6)), ("vr_over_ut_ln8", slope),
-                        ("output_settle_us", scaled(output, 1e6))]
+    for record, event in EVENTS.items():
+        with reading(f"restart_{record}.dat") as table:
+            time = column(table, "time")
+            if time[-1] <= event + OUTPUT_ALLOWANCE:
+                raise MeasureError(f"record ends at {time[-1]:.6g} s, before the outputs' allowance runs out")
+            slope = final(time, column(table, "vr")) / ut_ln8
+            reference = reference_restart(time, column(table, "iref"), slope, event)
+            output = output_restart(time, table, settled_outputs(time, table), event)
+        figures += [("restart_us", scaled(reference, 1e6)), ("vr_over_ut_ln8", slope),
+                    ("output_settle_us", scaled(output, 1e6))]
     settles, ratio = code_settling()
     figures += [("vtau_settle_us", settle) for settle in settles] + [("unit_ratio_code3", ratio)]
     return figures

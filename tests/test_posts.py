@@ -192,13 +192,16 @@ def test_startup_post_temperature(post):
         assert "SIGNOFF_TEMP" in process.stderr
 
 
-def test_restart_post(post):
-    _, figures = post("restart", CASES / "restart")
-    count = len(cases.RESTART_OUTPUT_NA) * len(cases.RESTART_EVENTS)
-    reference = [cases.RESTART_REFERENCE_TAU[level] * 1e6 * np.log(1 / 0.02)
-                 for level in cases.RESTART_OUTPUT_NA for _ in cases.RESTART_EVENTS]
+@pytest.mark.parametrize("level", ["3n", "300n"])
+def test_restart_post(post, tmp_path, level):
+    folder = tmp_path / "restart"
+    folder.mkdir()
+    cases.write_restart(folder, level=level)
+    _, figures = post("restart", folder)
+    count = len(cases.RESTART_EVENTS)
+    reference = cases.RESTART_REFERENCE_TAU[level] * 1e6 * np.log(1 / 0.02)
     settle = cases.restart_settle_us(max(cases.RESTART_OUTPUT_TAU.values()))
-    assert values(figures, "restart_us") == pytest.approx(reference, rel=0.005)
+    assert values(figures, "restart_us") == pytest.approx([reference] * count, rel=0.005)
     assert values(figures, "vr_over_ut_ln8") == pytest.approx([cases.STARTUP_SLOPE] * count, rel=1e-3)
     assert values(figures, "output_settle_us") == pytest.approx([settle] * count, rel=0.005)
     # down to a quarter: within 1% of it after ln(0.75 / 0.0025) poles; back up: ln(0.75 / 0.01)
@@ -223,7 +226,7 @@ def test_restart_post_stuck_reference(post, tmp_path):
     folder.mkdir()
     cases.write_restart(folder, iref=1e-15)
     _, figures = post("restart", folder)
-    assert values(figures, "restart_us") == [None] * 6
+    assert values(figures, "restart_us") == [None] * 3
     assert max(values(figures, "vr_over_ut_ln8")) < 0.01
 
 
@@ -282,8 +285,8 @@ FAULTS = {
 @pytest.mark.parametrize("fault", FAULTS)
 @pytest.mark.parametrize("bench, name", [("edge", "edge.dat"), ("tau", "tau_30n.dat"), ("main", "main.dat"),
                                          ("startup", "startup_slow_300n.dat"),
-                                         ("strip_tau", "strip_tau.dat"), ("restart", "restart_drop_3n.dat"),
-                                         ("restart", "restart_brownout_300n.dat"), ("bias_tau", "bias_tau_code2_30n.dat")])
+                                         ("strip_tau", "strip_tau.dat"), ("restart", "restart_drop.dat"),
+                                         ("restart", "restart_enable.dat"), ("bias_tau", "bias_tau_code2_30n.dat")])
 def test_unreadable_file_fails_the_post(post, tmp_path, fault, bench, name):
     folder = copy_case(bench, tmp_path)
     path = folder / name

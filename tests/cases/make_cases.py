@@ -279,24 +279,24 @@ def restart_settle_us(tau):
     return tau * 1e6 * math.log(RESTART_DIP / 0.1)
 
 
-def write_restart(folder, iref=STARTUP_IREF, output_taus=RESTART_OUTPUT_TAU):
+def write_restart(folder, iref=STARTUP_IREF, output_taus=RESTART_OUTPUT_TAU, level="3n"):
     """I_ref and each output fall at the event's start and recover from it with a pole of their own."""
     resistance = startup_vr_volts() / STARTUP_IREF
-    for level, outputs in RESTART_OUTPUT_NA.items():
-        for record, event in RESTART_EVENTS.items():
-            start = {"enable": 5e-6, "drop": 10e-6, "brownout": 10e-6}[record]
-            time = np.unique(np.concatenate((np.linspace(0, 20e-6, 40), np.linspace(0, event, 30),
-                                             event + (RESTART_ENDS[record] - event) * np.linspace(0, 1, 400) ** 2)))
-            after = np.clip(time - event, 0, None)
-            down = (time >= start) & (time < event)
-            current = iref * np.where(down, 0.0, 1 - np.exp(-after / RESTART_REFERENCE_TAU[level]))
-            current = np.where(time < start, iref, current)
-            columns = {"time": time, "vdd": np.full(time.size, POWER_VDD), "iref": current,
-                       "vr": current * resistance}
-            for pixel, value in outputs.items():
-                dip = np.where(time < event, 1 - RESTART_DIP, 1 - RESTART_DIP * np.exp(-after / output_taus[pixel]))
-                columns[f"ipix{pixel}"] = value * 1e-9 * np.where(time < start, 1.0, dip)
-            write_table(Path(folder) / f"restart_{record}_{level}.dat", columns)
+    outputs = RESTART_OUTPUT_NA[level]
+    for record, event in RESTART_EVENTS.items():
+        start = {"enable": 5e-6, "drop": 10e-6, "brownout": 10e-6}[record]
+        time = np.unique(np.concatenate((np.linspace(0, 20e-6, 40), np.linspace(0, event, 30),
+                                         event + (RESTART_ENDS[record] - event) * np.linspace(0, 1, 400) ** 2)))
+        after = np.clip(time - event, 0, None)
+        down = (time >= start) & (time < event)
+        current = iref * np.where(down, 0.0, 1 - np.exp(-after / RESTART_REFERENCE_TAU[level]))
+        current = np.where(time < start, iref, current)
+        columns = {"time": time, "vdd": np.full(time.size, POWER_VDD), "iref": current, "vr": current * resistance}
+        for pixel, value in outputs.items():
+            dip = np.where(time < event, 1 - RESTART_DIP, 1 - RESTART_DIP * np.exp(-after / output_taus[pixel]))
+            columns[f"ipix{pixel}"] = value * 1e-9 * np.where(time < start, 1.0, dip)
+        write_table(Path(folder) / f"restart_{record}.dat", columns)
+
     # an I0 unit drops to a quarter at 5 us and comes back at 35 us, each with a pole of its own
     time = np.unique(np.concatenate((np.linspace(0, 60e-6, 400), [5e-6, 35e-6])))
     down = 0.25 + 0.75 * np.exp(-np.clip(time - 5e-6, 0, None) / RESTART_CODE_TAU[0])

@@ -1,6 +1,6 @@
-* restart: the bias in the whole row after en rises, after en drops for 10 us, after a brown-out and a code change
+* restart_row: the row and its records for the restart benches, which set the light
 .include lit_row.sp
-.param light=3n step=1 vlow=0.3
+.param step=1 vlow=0.3
 .param enfall=1 enrise=2 brownout=1 codeup=1 codedown=2
 
 * Supplies hold their value unless brownout falls inside the record: then both fall to vlow in 10 us,
@@ -52,58 +52,53 @@ xprobetau probetau xlit.xrow.vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.3
 set wr_singlescale
 set wr_vecnames
 
-* The brown-out runs with the photodiodes' transit time at zero, as in the start-up bench, because it
-* takes their junctions through forward bias. reset drops the save list and the model change, so
-* both follow each reset.
-foreach level 3n 300n
-  alterparam light=$level
+* reset drops the save list and any model change, so both follow each reset
 
-  * en low from 5 us to 55 us. The row's operating point with en low reaches ngspice only through
-  * the transient fallback, so the record starts enabled and holds en low for 50 us.
-  alterparam enfall=5u
-  alterparam enrise=55u
-  reset
-  save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-  tran 0.2u 235u
-  let iref = i(vreplica)
-  let vr = v(vdd) - v(xlit.xrow.xbias.degen)
-  let ipix7 = -i(vdump7)
-  let ipix8 = -i(vdump8)
-  let ipix9 = -i(vdump9)
-  wrdata restart_enable_{$level}.dat vdd iref vr ipix7 ipix8 ipix9
+* en low from 5 us to 55 us. The row's operating point with en low reaches ngspice only through
+* the transient fallback, so the record starts enabled and holds en low for 50 us.
+alterparam enfall=5u
+alterparam enrise=55u
+reset
+save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
+tran 0.2u 235u
+let iref = i(vreplica)
+let vr = v(vdd) - v(xlit.xrow.xbias.degen)
+let ipix7 = -i(vdump7)
+let ipix8 = -i(vdump8)
+let ipix9 = -i(vdump9)
+wrdata restart_enable.dat vdd iref vr ipix7 ipix8 ipix9
 
-  * en dropped from 10 us to 20 us while running
-  alterparam enfall=10u
-  alterparam enrise=20u
-  reset
-  save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-  tran 0.2u 200u
-  let iref = i(vreplica)
-  let vr = v(vdd) - v(xlit.xrow.xbias.degen)
-  let ipix7 = -i(vdump7)
-  let ipix8 = -i(vdump8)
-  let ipix9 = -i(vdump9)
-  wrdata restart_drop_{$level}.dat vdd iref vr ipix7 ipix8 ipix9
+* en dropped from 10 us to 20 us while running
+alterparam enfall=10u
+alterparam enrise=20u
+reset
+save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
+tran 0.2u 200u
+let iref = i(vreplica)
+let vr = v(vdd) - v(xlit.xrow.xbias.degen)
+let ipix7 = -i(vdump7)
+let ipix8 = -i(vdump8)
+let ipix9 = -i(vdump9)
+wrdata restart_drop.dat vdd iref vr ipix7 ipix8 ipix9
 
-  * supplies down to 0.3 V from 10 us to 220 us, back at 2.22 ms
-  alterparam enfall=1
-  alterparam enrise=2
-  alterparam brownout=10u
-  reset
-  altermod darea tt=0
-  save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-  tran 2u 2.4m 0 4u
-  let iref = i(vreplica)
-  let vr = v(vdd) - v(xlit.xrow.xbias.degen)
-  let ipix7 = -i(vdump7)
-  let ipix8 = -i(vdump8)
-  let ipix9 = -i(vdump9)
-  wrdata restart_brownout_{$level}.dat vdd iref vr ipix7 ipix8 ipix9
-  alterparam brownout=1
-end
+* Supplies down to 0.3 V from 10 us to 220 us, back at 2.22 ms. The photodiodes' transit time is
+* held at zero, as in the start-up bench, because the brown-out takes their junctions through forward bias.
+alterparam enfall=1
+alterparam enrise=2
+alterparam brownout=10u
+reset
+altermod darea tt=0
+save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
+tran 2u 2.4m 0 4u
+let iref = i(vreplica)
+let vr = v(vdd) - v(xlit.xrow.xbias.degen)
+let ipix7 = -i(vdump7)
+let ipix8 = -i(vdump8)
+let ipix9 = -i(vdump9)
+wrdata restart_brownout.dat vdd iref vr ipix7 ipix8 ipix9
+alterparam brownout=1
 
-* code 0 to 3 at 5 us and back at 35 us, at 30 nA
-alterparam light=30n
+* code 0 to 3 at 5 us and back at 35 us
 alterparam enfall=1
 alterparam enrise=2
 alterparam codeup=5u
@@ -114,4 +109,3 @@ tran 0.1u 60u
 let iunit = -i(vprobetau)
 wrdata restart_code.dat iunit
 .endc
-.end
