@@ -424,16 +424,33 @@ loop) is the next step.
 
 ## Crossings
 
-`make crossings` runs the tau, onset, edge and startup benches outside CI where the locked corners leave gaps: slow
-transistors at 85 C, fast transistors at -10 C, fast and hot at 1.08 V, and slow transistors with fast passives and
-the reverse (two corners added to a scratch copy of the configuration). The tau, onset and edge benches were last run
-at every crossing with the present H units and the extracted strip in the row. The time constant ran from 14.97 us
-(fast and hot at 1.08 V) to 24.54 us (slow at 85 C) with a ratio of at most 1.057, the onset ratio from 2.36 to 2.54
-with no spike, the edge excess from 61.7% to 65.8%, and the H path's own delay from 0.26 to 0.31 of the input node's.
-tau_typ is stated at tt alone and reads as missed there. The startup bench, run with the commands of `make crossings` after the
-photodiode fix in "Start-up on the whole row", settled in 2.70 to 4.17 us at every crossing (4.17 us slow at 85 C,
-3.07 us fast and hot at 1.08 V, 3.14 us fast at -10 C, 2.70 and 3.88 us with the passives crossed), with the
-reference's resistor voltage at 1.21 to 1.31 UT ln 8; at tt it settled in 3.68 us.
+`make crossings` runs the tau, onset, edge and startup benches of the row, and the bias_tau and bias_start benches
+of the bias configuration, outside CI where the locked corners leave gaps: slow transistors at 85 C, fast
+transistors at -10 C, fast and hot at 1.08 V, and slow transistors with fast passives and the reverse (two corners
+added to scratch copies of the configurations). The figures below come from one run of each of its commands with
+the present pixel (PH2's 1u/4u shift and charge transistors, the strip redrawn for them) and the present bias, the
+row's benches on the extracted strip.
+
+| Crossing | tau, 3 to 300 nA | 3 nA fits apart | Onset | Edge | H path | Start-up |
+|---|---|---|---|---|---|---|
+| slow, 85 C | 23.62 to 24.09 us (1.020) | -0.56% | 2.32 | 60.3% | 0.200 | 7.56 us, 1.25 |
+| fast, -10 C | 15.41 to 16.09 us (1.044) | -0.19% | 2.46 | 64.0% | 0.244 | 6.19 us, 1.23 |
+| fast and hot, 1.08 V | 15.72 to 16.27 us (1.035) | -0.64% | 2.46 | 62.5% | 0.224 | 6.03 us, 1.28 |
+| slow, fast passives | 16.09 to 16.85 us (1.047) | 0.14% | 2.35 | 61.8% | 0.223 | 6.56 us, 1.21 |
+| fast, slow passives | 22.00 to 22.43 us (1.020) | -0.39% | 2.50 | 64.9% | 0.224 | 6.83 us, 1.30 |
+
+The time-constant ratio over light is in parentheses, the onset column is the PH1 peak over its settled change
+(no spike at any crossing), the H path column is h_gate's own delay over the photodiode node's, and the start-up
+column is the settling after the slowest ramp with the voltage across R over UT ln 8. The two 3 nA fits now agree
+within 1% at every crossing. tau_typ is stated at tt alone and reads as missed at every crossing.
+
+The bias alone with one pixel: bias_tau 15.0 to 22.95 us at code 0, restart 9.5 to 11.3 us, V(R) over UT ln 8 at
+1.21 to 1.30. The code ratios hold slow at 85 C (0.507, 1.992, 3.984) and with slow transistors and fast passives
+(0.510, 1.981, 3.939), and miss wherever the transistors are fast: 0.519, 1.937 and 3.765 at -10 C, 0.519, 1.914 and
+3.562 at 1.08 V, and 0.532, 1.862 and 3.359 with slow passives, for the reason given under "Bias block". At fast and
+hot with 1.08 V the code 1 fits at 3 nA differ by 2.07%, so that level gives no value and light_ratio_code1 none. The
+bias's current with en low, judged at tt only, reads 7.8 nA fast at -10 C, 19.8 nA slow at 85 C and 122 to 128 nA
+hot and fast.
 
 ## Main bench and the clock
 
