@@ -214,7 +214,12 @@ extracted strip in the row (full signoff run).
 
 The time constant moves by 4.4%, from the 26 fF of wiring on each state node. The onset ratio follows it up a little,
 because a slower PH2 leaves more of the step in the output while the H path settles, and the edge figure, which is a
-steady state, does not move.
+steady state, does not move. That table was read on the first drawing.
+
+On the present drawing (pixel 40 um by 59.8 um, PH2's shift and charge transistors at 1u/4u, 25.4 fF of wiring on
+each state node) and the present bias, the strip_tau bench of the strip alone reads 19.78 us extracted against 18.85
+us with the strip's schematic at tt (`signoff sim signoff/strip.toml strip_tau --corner tt`, with and without
+`--schematic`), 4.9% longer, so the wiring's share is about what it was.
 
 ## Start-up on the whole row
 
@@ -303,7 +308,7 @@ recorded attempt, every self-cascode unit was built with four times the gate are
 five seeds. The pattern fell to 16.4 to 23.5%, and tau_sigma read 2.8 to 4.9%. Splitting the variance between the
 two runs puts about 33% on the NMOS units at their present size and about 11% on everything else (the photo-input
 copies, the PH2 loop and the I_s units). Reaching 5% would take the NMOS units about 90 times their present area
-and the PMOS devices about 10 times theirs, roughly 3500 um2 of gate per pixel against a 40 um by 50 um pixel. The
+and the PMOS devices about 10 times theirs, roughly 3500 um2 of gate per pixel against a drawn pixel of 40 um by 59.8 um. The
 attempt was not carried into the design, since it doubles the unit rows and still misses by a factor of four. A
 trim, which the specification excludes for this row, or a larger pitch would be needed.
 
