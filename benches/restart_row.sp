@@ -3,12 +3,13 @@
 .param step=1 vlow=0.3
 .param enfall=1 enrise=2 brownout=1 codeup=1 codedown=2
 
-* Supplies hold their value unless brownout falls inside the record: then both fall to vlow in 10 us,
-* stay there 200 us and come back over 2 ms. en sits on vddd, drops to 0 at enfall and rises to vddd
+* Supplies hold their value unless brownout falls inside the record: then both fall to vlow in 50 us,
+* stay there 200 us and come back over 2 ms. A fall in 10 us stopped the row at 300 nA and ff_hot with
+* 'timestep too small' at a photodiode junction as the lit nodes went into forward bias. en sits on vddd, drops to 0 at enfall and rises to vddd
 * at enrise, with 10 ns edges through 100 ohm. Both code pins rise at codeup
 * and fall at codedown, code 0 to 3 and back.
-vdd vdd 0 pwl(0 {vdd} {brownout} {vdd} {brownout+10u} {vlow} {brownout+210u} {vlow} {brownout+2.21m} {vdd})
-vddd vddd 0 pwl(0 {vddd} {brownout} {vddd} {brownout+10u} {vlow} {brownout+210u} {vlow} {brownout+2.21m} {vddd})
+vdd vdd 0 pwl(0 {vdd} {brownout} {vdd} {brownout+50u} {vlow} {brownout+250u} {vlow} {brownout+2.25m} {vdd})
+vddd vddd 0 pwl(0 {vddd} {brownout} {vddd} {brownout+50u} {vlow} {brownout+250u} {vlow} {brownout+2.25m} {vddd})
 ven ensrc vddd pwl(0 0 {enfall} 0 {enfall+10n} {-vddd} {enrise} {-vddd} {enrise+10n} 0)
 ren ensrc en 100
 vsel selsrc 0 pwl(0 0 {codeup} 0 {codeup+10n} {vddd} {codedown} {vddd} {codedown+10n} 0)
@@ -81,7 +82,7 @@ let ipix8 = -i(vdump8)
 let ipix9 = -i(vdump9)
 wrdata restart_drop.dat vdd iref vr ipix7 ipix8 ipix9
 
-* Supplies down to 0.3 V from 10 us to 220 us, back at 2.22 ms. The photodiodes' transit time is
+* Supplies down to 0.3 V from 60 us to 260 us, back at 2.27 ms. The photodiodes' transit time is
 * held at zero, as in the start-up bench, because the brown-out takes their junctions through forward bias.
 alterparam enfall=1
 alterparam enrise=2
@@ -89,7 +90,7 @@ alterparam brownout=10u
 reset
 altermod darea tt=0
 save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-tran 2u 2.4m 0 4u
+tran 2u 2.45m 0 4u
 let iref = i(vreplica)
 let vr = v(vdd) - v(xlit.xrow.xbias.degen)
 let ipix7 = -i(vdump7)
@@ -106,6 +107,6 @@ alterparam codedown=35u
 reset
 save vprobetau#branch
 tran 0.1u 60u
-let iunit = -i(vprobetau)
+let iunit = i(vprobetau)
 wrdata restart_code.dat iunit
 .endc

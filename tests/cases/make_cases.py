@@ -265,8 +265,8 @@ def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE, taus=STARTUP_T
 
 
 # restart bench: the reference and the outputs recover with a pole each after every event
-RESTART_EVENTS = {"enable": 55e-6, "drop": 20e-6, "brownout": 2.22e-3}
-RESTART_ENDS = {"enable": 235e-6, "drop": 200e-6, "brownout": 2.4e-3}
+RESTART_EVENTS = {"enable": 55e-6, "drop": 20e-6, "brownout": 2.27e-3}
+RESTART_ENDS = {"enable": 235e-6, "drop": 200e-6, "brownout": 2.45e-3}
 RESTART_REFERENCE_TAU = {"3n": 4e-6, "300n": 6e-6}
 RESTART_OUTPUT_TAU = {7: 20e-6, 8: 30e-6, 9: 25e-6}
 RESTART_OUTPUT_NA = {"3n": {7: 2.5, 8: 2.7, 9: 2.6}, "300n": {7: 62.0, 8: 65.0, 9: 60.0}}
