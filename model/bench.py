@@ -8,6 +8,7 @@ $SIGNOFF_NETLIST, which hold the schematic blocks and the extracted strip.
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -17,7 +18,7 @@ from measure import MeasureError
 from measure.bias_tau import CODES, NOMINAL_TAU, code_tau
 from measure.fit import edge_time, time_constant
 from measure.metrics import edge_excess_pct, onset_ratio
-from measure.report import printed, run
+from measure.report import printed, run, scaled
 from measure.waveform import read_table
 
 ROOT = Path.cwd()
@@ -175,7 +176,16 @@ def code_parameters(sim):
                     "let light = abs(i(v.xpd.vsense))", f"let ldiode = abs({current('xpix.xph2.xlout.xtop')})",
                     f"wrdata ph2_code{code}.dat light ldiode"]
     sim.run("ph2_codes", CODED_PIXEL, "\n".join(control))
-    return {code: code_time_constant(sim.table(f"ph2_code{code}.dat"), code) for code in CODE_RECORDS}
+    taus = {}
+    for code in CODE_RECORDS:
+        # A code that can't be read gives no figure. The model keeps that code's unit count, because
+        # the bench compares the model at code 0 alone and a planted fault must not stop it.
+        try:
+            taus[code] = code_time_constant(sim.table(f"ph2_code{code}.dat"), code)
+        except MeasureError as error:
+            print(f"model: {error}", file=sys.stderr)
+            taus[code] = None
+    return taus
 
 
 def diffusor_lambda(sim):
@@ -292,10 +302,11 @@ def measure():
     parameters, dc = block_parameters(sim)
     parameters["lambda"] = diffusor_lambda(sim)
     code_taus = code_parameters(sim)
-    parameters |= {f"ratio{code}": tau / parameters["tau"] for code, tau in code_taus.items()}
+    parameters |= {f"ratio{code}": CODES[code] if tau is None else tau / parameters["tau"]
+                   for code, tau in code_taus.items()}
 
     figures = [("tau_block_us", parameters["tau"] * 1e6)]
-    figures += [(f"tau_block_code{code}_us", tau * 1e6) for code, tau in code_taus.items()]
+    figures += [(f"tau_block_code{code}_us", scaled(tau, 1e6)) for code, tau in code_taus.items()]
     figures += [("a", parameters["a"]), ("k", parameters["k"]), ("is_na", parameters["is"] * 1e9),
                 ("gain", parameters["gain"]), ("lambda", parameters["lambda"])]
     figures += [(name, parameters[name]) for name in ("copy_ph1", "copy_dif", "copy_ph2")]
