@@ -62,50 +62,63 @@ the pins; every bench of the row does the same unless it exercises the modes.
 
 ## Results
 
-All figures below come from one CI run, `.ci/run` on a clean clone of commit 812e82e with the shared folder beside
-it (green, 1469 s). It made one whole `signoff run` of signoff/rosedge.toml, in which every bench of the row reads the extracted
-netlist of the drawn strip (pixels 7 to 9), and one of signoff/strip.toml for the strip alone. Power is read on
-row_schematic, sixteen schematic pixels, as the specification asks, and the readout bench reads pixel 6, a schematic
-pixel beside the strip, because device currents can't be probed on an extracted netlist. signoff's own table calls
-every row of signoff/rosedge.toml "on the schematic", its term for a configuration of kind models. Corners: tt
-(1.2 V, 27 C), ss_cold (1.08 V, -10 C, slow passives), ff_hot (1.32 V, 85 C, fast passives). The mismatch rows are
-five fixed-seed samples at tt. doc/datasheet.md, written by `make datasheet` from the same run, has the same figures
-with the model's parameters, its plots and the limits of use.
+The figures below come from the CI run on a clean clone of commit 4759c65 with the shared folder beside it. That run
+read every row of the three configurations and failed on one planted fault only: under the PH2 I0 fault the model
+bench stopped at ff_hot on its time-constant code fits instead of giving a figure. The model bench now gives no code
+figure in that case and goes on (commit after 4759c65), and the faults were rerun alone; the whole CI was not run
+again. signoff/rosedge.toml runs every bench of the row with the extracted netlist of the drawn strip (pixels 7 to
+9); signoff/strip.toml judges the strip alone and signoff/bias.toml the bias alone with one schematic pixel. Power is
+read on row_schematic, sixteen schematic pixels, and the readout bench reads pixel 6, a schematic pixel beside the
+strip, because device currents can't be probed on an extracted netlist. signoff calls every row of
+signoff/rosedge.toml "on the schematic", its term for a configuration of kind models. Corners: tt (1.2 V, 27 C),
+ss_cold (1.08 V, -10 C, slow passives), ff_hot (1.32 V, 85 C, fast passives). The mismatch rows are five fixed-seed
+samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| PH2 time constant at 30 nA | 17 to 23 us | 19.86 us | | | extracted strip | met |
-| Least time constant, 3 to 300 nA | 12 us or more | 19.52 us | 23.90 us | 15.07 us | extracted strip | met |
-| Largest time constant, 3 to 300 nA | 30 us or less | 20.04 us | 24.44 us | 15.63 us | extracted strip | met |
-| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.027 | 1.022 | 1.037 | extracted strip | met |
-| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.36 | 2.33 | 2.49 | extracted strip | met |
-| Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 61.8% | 62.6% | 63.0% | extracted strip | met |
-| Edge excess, scanned through the sequencer and bus | 20% or more | 61.2% | 62.3% | 58.1% | extracted strip | met |
-| Time-constant sigma across sixteen pixels | 8% or less | 3.7 to 5.3% | | | extracted strip | met |
-| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 19.5 to 31.4% | | | extracted strip | missed, listed in signoff/pending |
-| Supply power at 30 nA, whole row | 15 uW or less | 5.03 uW | | | schematic | met |
-| Model time constant against the extracted strip, 30 nA | 10% or less | 4.5% | 4.1% | 4.7% | model and extracted strip | met |
-| Bias settling after a 1 us and a 1 ms ramp, 3 and 300 nA | 100 us or less | 3.7 us | 3.9 us | 3.0 us | extracted strip | met |
-| Reference conducting after each ramp, V(R) over UT ln 8 | 1.15 to 1.7 | 1.24 | 1.21 | 1.30 | extracted strip | met |
-| Bias loop gain | 0.7 or less | 0.319 | 0.321 | 0.287 | extracted strip | met |
+| PH2 time constant at 30 nA | 17 to 23 us | 19.78 us | | | extracted strip | met |
+| Least time constant, 3 to 300 nA | 12 us or more | 19.38 us | 23.61 us | 15.27 us | extracted strip | met |
+| Largest time constant, 3 to 300 nA | 30 us or less | 19.97 us | 24.22 us | 15.83 us | extracted strip | met |
+| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.031 | 1.026 | 1.036 | extracted strip | met |
+| PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.37 | 2.33 | 2.49 | extracted strip | met |
+| Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 61.7% | 62.6% | 63.2% | extracted strip | met |
+| Edge excess, scanned through the sequencer and bus | 20% or more | 61.1% | 62.3% | 58.3% | extracted strip | met |
+| Time-constant sigma across sixteen pixels | 8% or less | 2.8 to 5.1% | | | extracted strip | met |
+| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 25.6 to 41.3% | | | extracted strip | missed, listed in signoff/pending |
+| Supply power at 30 nA, whole row | 15 uW or less | 5.06 uW | | | schematic | met |
+| Model time constant against the extracted strip, 30 nA | 10% or less | 4.8% | 4.3% | 5.2% | model and extracted strip | met |
+| Bias settling after a 1 us and a 1 ms ramp, 3 and 300 nA | 100 us or less | 6.8 us | 7.6 us | 6.0 us | extracted strip | met |
+| Reference conducting after each ramp, V(R) over UT ln 8 | 1.15 to 1.7 | 1.23 | 1.21 | 1.29 | extracted strip | met |
+| Bias loop gain | 0.7 or less | 0.321 | 0.323 | 0.297 | extracted strip | met |
+| Restart in the row after en, an en drop and a brown-out, 3 and 300 nA: I_ref (own row) | 100 us or less | 7.4 us | 8.1 us | 6.6 us | extracted strip | met |
+| Same events: strip outputs within 10% (own row) | 160 us or less | 8.4 us | 12.9 us | 10.2 us | extracted strip | met |
+| I0 unit after a code change 0 to 3 and back, within 1% (own row) | 20 us or less | 14.9 us | 15.7 us | 13.1 us | extracted strip | met |
 | Sequencer bench: mismatches, unknown outputs after reset, checked cycles | 0, 0, 1000 or more | 0, 0, 7263 | | | RTL in Icarus | met |
 | Sequencer flow at 20 ns, 5% derate: setup and hold slack | 0 ns or more | 9.006 ns, 0.122 ns | | | stock OpenROAD flow, slow and fast Liberty | met |
 | Sequencer flow: routing violations, kit DRC errors | 0 | 0, 0 | | | stock OpenROAD flow | met |
-| Readout gain, 3 to 300 nA (own row) | 4.5 to 5.5 | 5.005 to 5.010 | 4.999 to 5.003 | 5.013 to 5.035 | schematic pixel 6 | met |
+| Readout gain, 3 to 300 nA (own row) | 4.5 to 5.5 | 5.005 to 5.010 | 4.999 to 5.003 | 5.013 to 5.036 | schematic pixel 6 | met |
 | a, 3 to 300 nA (own row) | 0.45 to 0.55 | 0.498 | 0.497 to 0.498 | 0.499 to 0.501 | schematic pixel 6 | met |
-| k, 3 to 300 nA (own row) | 0.27 to 0.33 | 0.284 to 0.285 | 0.276 to 0.280 | 0.293 to 0.317 | schematic pixel 6 | met |
-| Least NMOS diode gate at 3 nA (own row) | 4 UT or more | 11.7 UT | 17.8 UT | 6.0 UT | schematic pixel 6 | met |
+| k, 3 to 300 nA (own row) | 0.27 to 0.33 | 0.284 to 0.285 | 0.276 to 0.280 | 0.293 to 0.316 | schematic pixel 6 | met |
+| Least NMOS diode gate at 3 nA (own row) | 4 UT or more | 11.7 UT | 17.9 UT | 6.0 UT | schematic pixel 6 | met |
 | Least self-cascode inner node (own row) | 3.5 UT or more | 8.3 UT | 9.6 UT | 5.7 UT | schematic pixel 6 | met |
-| Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 97.3 us | 120.8 us | 73.2 us | extracted strip | missed, listed in signoff/pending |
-| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.88 us | 24.36 us | 15.46 us | extracted strip | met |
+| Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 95.7 us | 118.4 us | 73.5 us | extracted strip | missed, listed in signoff/pending |
+| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.78 us | 24.10 us | 15.61 us | extracted strip | met |
+| Bias with one pixel: time constant at 30 nA, code 0 | 12 to 30 us | 18.85 us | 23.11 us | 14.80 us | schematic bias and pixel | met on the schematic; the bias is not drawn yet |
+| Code ratios tau(1), tau(2), tau(3) over tau(0) (own rows) | 0.5, 2, 4 within 3% | 0.511, 1.974, 3.905 | 0.509, 1.987, 3.938 | 0.528, 1.882, 3.458 | schematic bias and pixel | missed at ff_hot, listed in signoff/pending |
+| Time constant over light at each code (own rows) | 1.5 or less | 1.017 to 1.059 | 1.013 to 1.058 | 1.013 to 1.057 | schematic bias and pixel | met on the schematic |
+| vtau line current, sigma over mean, 30 samples (own row) | 1.5% or less | 1.44% | | | schematic bias | met on the schematic |
+| Bias start-up: restart, standing current (own rows) | 100 us, 2 nA | 10.4 us, 1.03 nA | 11.2 us, 0.79 nA | 9.6 us, 1.61 nA | schematic bias and pixel | met on the schematic |
+| Bias current with en low, 27 C (own row) | 10 nA or less | 5.4 nA | | | schematic bias | met on the schematic |
 
-Every mismatch sample reads since the PH2 mirrors and the H path were rebuilt for matching (design notes, "Mismatch").
-At ss_cold the dark pixel beside the edge, pixel 7 on the drawn strip, reads -6.7 nA on the bus, because its steering
-node comes down to the bus's level slowly through the bus switch alone (design notes, "Dark pixels on the bus").
-The strip passes the kit's KLayout DRC with no error and matches its schematic in LVS. Its pixel is 40 um by 60 um,
-and the design notes ("Extracted strip against its schematic") give the extraction's effect on the time
-constant as read on the strip's earlier drawing, which was not read again on this one. The four planted faults (one in the layout script, two in circuits, one in the sequencer's RTL) are
-each caught in the same run. signoff/pending lists every open item with its reason.
+The specification's rows hold at every corner. At ss_cold the dark pixel beside the edge, pixel 7 on the drawn
+strip, reads -7.5 nA on the bus in this run, because its steering node comes down to the bus's level slowly through
+the bus switch alone (design notes, "Dark pixels on the bus"). The strip passes the kit's KLayout DRC with no error
+and matches its schematic in LVS; its pixel is 40 um by 59.8 um, and extraction adds 4.9% to the strip's time
+constant against its schematic (design notes, "Extracted strip against its schematic"). The four planted faults of
+the row and the strip and the bias's fault were each caught in the runs named above. make crossings was rerun with
+the present pixel and bias; the design notes ("Crossings") give its figures. doc/datasheet.md was last written from
+the CI run of commit 812e82e and was not regenerated from this run. signoff/pending lists every open item with its
+reason.
 
 ## Use
 
@@ -148,7 +161,9 @@ it can and runs `make check`.
 
 ## CI
 
-CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 812e82e, on 8 cores, took 1469 s of wall time
-(about 14 minutes): pytest, the strip's DRC, LVS, extraction and bench, both signoff runs with their planted faults,
-the model bench, the sequencer's bench and its flow. The longest single simulation, the main bench, took about five
-minutes of wall time at each corner with the other benches running beside it.
+CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 4759c65, on 8 cores, took 2685 s of wall time
+(about 45 minutes, with two single-bench runs on the same machine beside it), over the 30 minutes the project aims
+at; signoff/pending lists it. It holds pytest, the strip's DRC, LVS, extraction and bench, the bias configuration,
+the row's configuration with its planted faults, the model bench, the sequencer's bench and its flow. The longest
+single simulations are the main bench and the two restart benches, about ten to fifteen minutes of wall time each
+at each corner.
