@@ -65,8 +65,9 @@ the pins; every bench of the row does the same unless it exercises the modes.
 The figures below come from the CI run on a clean clone of commit 4759c65 with the shared folder beside it. That run
 read every row of the three configurations and failed on one planted fault only: under the PH2 I0 fault the model
 bench stopped at ff_hot on its time-constant code fits instead of giving a figure. The model bench now gives no code
-figure in that case and goes on (commit after 4759c65), and the faults were rerun alone; the whole CI was not run
-again. signoff/rosedge.toml runs every bench of the row with the extracted netlist of the drawn strip (pixels 7 to
+figure in that case and goes on (commit 4454206). With the fault applied to a clone of that commit, the model bench
+at ff_hot reads a model agreement of 50.3% against 10%, so the fault is caught there; the whole CI was not run again
+after that commit. signoff/rosedge.toml runs every bench of the row with the extracted netlist of the drawn strip (pixels 7 to
 9); signoff/strip.toml judges the strip alone and signoff/bias.toml the bias alone with one schematic pixel. Power is
 read on row_schematic, sixteen schematic pixels, and the readout bench reads pixel 6, a schematic pixel beside the
 strip, because device currents can't be probed on an extracted netlist. signoff calls every row of
@@ -114,8 +115,8 @@ The specification's rows hold at every corner. At ss_cold the dark pixel beside 
 strip, reads -7.5 nA on the bus in this run, because its steering node comes down to the bus's level slowly through
 the bus switch alone (design notes, "Dark pixels on the bus"). The strip passes the kit's KLayout DRC with no error
 and matches its schematic in LVS; its pixel is 40 um by 59.8 um, and extraction adds 4.9% to the strip's time
-constant against its schematic (design notes, "Extracted strip against its schematic"). The four planted faults of
-the row and the strip and the bias's fault were each caught in the runs named above. make crossings was rerun with
+constant against its schematic (design notes, "Extracted strip against its schematic"). In that CI run the strip's
+layout fault, the bias's fault and two of the row's three faults were caught; the third is the PH2 I0 fault above. make crossings was rerun with
 the present pixel and bias; the design notes ("Crossings") give its figures. doc/datasheet.md was last written from
 the CI run of commit 812e82e and was not regenerated from this run. signoff/pending lists every open item with its
 reason.
