@@ -297,6 +297,6 @@ and corner as given.
        with KLU; the sparse solver goes on. The row's operating point with en low reaches ngspice only through the
        transient fallback.
      - medium
-     - The restart deck selects the sparse solver for itself, and starts enabled with en held low for 100 us. The
+     - The restart deck selects the sparse solver for itself, and starts enabled with en held low for 50 us. The
        operating point with en low stays open.
      - restart bench at every corner

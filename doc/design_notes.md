@@ -129,8 +129,8 @@ the row at every corner. In this kit gmin reaches only the rppd resistor and the
 keeps its own fixed conductance), so the lower value makes the solution more exact, not less. In runs of one bench at
 one corner, the edge bench at ss_cold took 60 s instead of 469 s and read 62.8% instead of 62.6%, because the
 fallback had left the PH2 states about 0.1 mV short of rest, and the main bench took 480 s instead of 944 s. The
-strip alone with the bias (strip_tau) still fell back at ss_cold with the old bias; see "Bias block" for the run with
-the present one. The 400 us fallback stays in place.
+strip alone with the bias (strip_tau) still fell back at ss_cold with the old bias; with the present bias its
+operating point at ss_cold comes from gmin stepping (CI run of commit 4759c65). The 400 us fallback stays in place.
 
 ## Stepdown recovery
 
