@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 PYTHON  ?= python3
 CONFIG  := signoff/rosedge.toml
-BENCHES := tau onset edge stepdown readout mismatch power startup loop restart_3n restart_300n model main
+BENCHES := tau onset edge stepdown readout mismatch power startup loop restart_3n restart_300n drop_3n drop_300n brownout_3n brownout_300n model main
 CORNERS := tt ss_cold ff_hot
 
 include mk/rtl.mk
@@ -11,7 +11,10 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 
-.PHONY: all sim corners crossings mc check test signoff clean
+.PHONY: all sim corners crossings tau-codes mc check test signoff clean
+
+comma := ,
+space := $(empty) $(empty)
 
 all: rtl
 
@@ -45,17 +48,29 @@ crossings: rtl layout-gds
 	$(SIGNOFF) sim signoff/bias.toml bias_tau bias_start --corner ss_cold --at temp=85 --out build/cross/bias-ss-hot || [ $$? -eq 1 ]
 	$(SIGNOFF) sim signoff/bias.toml bias_tau bias_start --corner ff_hot --at temp=-10 --out build/cross/bias-ff-cold || [ $$? -eq 1 ]
 
+# outside CI: the row's five light levels at codes 1 and 3, with the extracted strip in place
+CODES_CONFIG := build/codes/tau_codes.toml
+tau-codes: rtl layout-gds
+	mkdir -p build/codes
+	cat $(CONFIG) benches/tau_codes.toml > $(CODES_CONFIG)
+	$(SIGNOFF) sim $(CODES_CONFIG) tau_code1 tau_code3 --corner $(subst $(space),$(comma),$(CORNERS)) --out build/codes/runs
+
 mc: rtl layout-gds
 	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt --samples 5 --out build/mc
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, the drawn strip's first: the row reads the strip's extracted netlist
+# Every configuration, the drawn strip's first, because the row reads the strip's extracted netlist.
+# The bias needs neither, so it runs beside them and its output follows theirs.
 signoff: rtl layout-gds model
-	$(SIGNOFF) run signoff/strip.toml
-	$(SIGNOFF) run signoff/bias.toml
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	$(SIGNOFF) run signoff/bias.toml > build/signoff-bias.log 2>&1 & bias=$$!; \
+	$(SIGNOFF) run signoff/strip.toml && $(SIGNOFF) run $(CONFIG); row=$$?; \
+	wait $$bias; bias_status=$$?; \
+	cat build/signoff-bias.log; \
+	echo "signoff exit status: strip and row $$row, bias $$bias_status"; \
+	[ $$row -eq 0 ] && [ $$bias_status -eq 0 ]
 
 check: test signoff
 

@@ -283,8 +283,10 @@ and corner as given.
        switch loses about 0.8 nA through its gate oxide, so the code ratios read 0.518, 1.92 and 3.68 against 0.5, 2
        and 4.
      - high
-     - See the design notes, "Bias block", for the level-shifted group and its state.
-     - bias configuration, ratio_code1 to ratio_code3 at every corner
+     - Open. Six attempts are in the design notes ("Bias block"); two level shifts met every ratio at ff_hot, but
+       one left the row's operating point at ss_cold unsolved and the other the one-pixel bench's, so the group
+       stays diode-connected and the rows stay on signoff/pending.
+     - bias configuration, ratio_code1 to ratio_code3 at every corner; code_step (bias_code) for the decoding
    * - 34
      - A fit of a code's time constant from one tau after the edge reads 10% high at code 1 and ff_hot behind a
        2.5 us pole.
@@ -297,6 +299,13 @@ and corner as given.
        with KLU; the sparse solver goes on. The row's operating point with en low reaches ngspice only through the
        transient fallback.
      - medium
-     - The restart deck selects the sparse solver for itself, and starts enabled with en held low for 50 us. The
-       operating point with en low stays open.
-     - restart bench at every corner
+     - The restart decks select the sparse solver for themselves, and start enabled with en held low for 50 us.
+       The operating point with en low stays open.
+     - restart, drop and brownout benches at every corner
+   * - 36
+     - The four restart records in one deck took 10 to 15 minutes a corner, and the bias's planted fault was caught
+       on bias_tau, twelve transients, so CI took 2610 to 2685 s against 30 minutes.
+     - medium
+     - Each event is a bench of its own, the fault is aimed at a short operating-point bench (bias_code, row
+       code_step), and the bias configuration runs beside the strip and the row.
+     - CI wall time in the README

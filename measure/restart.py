@@ -2,6 +2,7 @@
 and the vtau line after a code change."""
 
 import math
+import sys
 
 from . import MeasureError
 from .metrics import settle_time, window_mean
@@ -63,10 +64,16 @@ def code_settling():
     return settles, ratio
 
 
-def measure():
+def measure(records=(*EVENTS, "code")):
+    """Figures of the named records, in the order of EVENTS, then the code change's if it is named."""
+    unknown = set(records) - set(EVENTS) - {"code"}
+    if unknown:
+        raise MeasureError(f"no restart record {', '.join(sorted(unknown))}")
     ut_ln8 = thermal_voltage() * math.log(8)
     figures = []
     for record, event in EVENTS.items():
+        if record not in records:
+            continue
         with reading(f"restart_{record}.dat") as table:
             time = column(table, "time")
             if time[-1] <= event + OUTPUT_ALLOWANCE:
@@ -76,13 +83,15 @@ def measure():
             output = output_restart(time, table, settled_outputs(time, table), event)
         figures += [("restart_us", scaled(reference, 1e6)), ("vr_over_ut_ln8", slope),
                     ("output_settle_us", scaled(output, 1e6))]
-    settles, ratio = code_settling()
-    figures += [("vtau_settle_us", settle) for settle in settles] + [("unit_ratio_code3", ratio)]
+    if "code" in records:
+        settles, ratio = code_settling()
+        figures += [("vtau_settle_us", settle) for settle in settles] + [("unit_ratio_code3", ratio)]
     return figures
 
 
 def main():
-    run("restart", measure)
+    records = tuple(sys.argv[1:])
+    run("restart", lambda: measure(records) if records else measure())
 
 
 if __name__ == "__main__":

@@ -8,14 +8,16 @@ LEVELS = ("3n", "10n", "30n", "100n", "300n")
 PIXELS = (7, 8, 9)
 
 
-def measure():
+def measure(prefix="tau", fit=checked_fit):
+    """Tau of each read pixel at each level from PREFIX_LEVEL.dat, fit(time, current, edge) giving
+    (tau, departure in %), and the spread of them all."""
     figures = []
     taus = []
     for level in LEVELS:
-        with reading(f"tau_{level}.dat") as table:
+        with reading(f"{prefix}_{level}.dat") as table:
             time, edge, currents = stepped_pixels(table, PIXELS)
             for current in currents.values():
-                tau, departure = checked_fit(time, current, edge)
+                tau, departure = fit(time, current, edge)
                 taus.append(tau)
                 figures += [(f"tau_{level}_us", scaled(tau, 1e6)), (f"tau_{level}_fit_diff_pct", departure)]
 

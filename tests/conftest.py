@@ -58,12 +58,12 @@ def parse_figures(text):
 def post():
     """Run `python3 -m measure.BENCH` on a run folder; returns (process, figures)."""
 
-    def run(bench, folder, temp="27"):
+    def run(bench, folder, temp="27", args=()):
         environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt", SIGNOFF_VDD="1.2")
         environment.pop("SIGNOFF_TEMP", None)
         if temp is not None:
             environment["SIGNOFF_TEMP"] = temp
-        process = subprocess.run([sys.executable, "-m", f"measure.{bench}"], cwd=ROOT, env=environment,
+        process = subprocess.run([sys.executable, "-m", f"measure.{bench}", *args], cwd=ROOT, env=environment,
                                  capture_output=True, text=True, timeout=120)
         figures = parse_figures(process.stdout) if process.returncode == 0 else None
         return process, figures

@@ -44,6 +44,34 @@ def test_tau_post(post):
     assert values(figures, "tau_ratio") == pytest.approx([max(taus) / min(taus)], rel=0.005)
 
 
+@pytest.mark.parametrize("code, scale, record", [(1, 0.5, 130e-6), (3, 4.0, 850e-6)])
+def test_tau_codes_post(post, tmp_path, code, scale, record):
+    cases.write_tau_code(tmp_path, code, scale, record)
+    process, figures = post("tau_codes", tmp_path, args=(str(code),))
+    assert process.returncode == 0, process.stderr
+    taus = []
+    for level, tau in cases.TAU_US.items():
+        expected = [tau * pixel * scale for pixel in cases.TAU_PIXEL_SCALE.values()]
+        assert values(figures, f"tau_{level}_us") == pytest.approx(expected, rel=0.005)
+        taus += expected
+    assert values(figures, "tau_ratio") == pytest.approx([max(taus) / min(taus)], rel=0.005)
+
+
+def test_tau_codes_post_short_record(post, tmp_path):
+    # code 3's records cut at 400 us, short of eight of its time constants
+    cases.write_tau_code(tmp_path, 3, 4.0, 400e-6)
+    _, figures = post("tau_codes", tmp_path, args=("3",))
+    assert values(figures, "tau_30n_us") == [None] * 3
+    assert values(figures, "tau_ratio") == [None]
+
+
+def test_tau_codes_post_unknown_code(post, tmp_path):
+    cases.write_tau_code(tmp_path, 1, 0.5, 130e-6)
+    process, _ = post("tau_codes", tmp_path, args=("5",))
+    assert process.returncode != 0
+    assert "code 5" in process.stderr
+
+
 def test_strip_tau_post(post):
     _, figures = post("strip_tau", CASES / "strip_tau")
     assert values(figures, "tau_us") == pytest.approx(list(cases.STRIP_TAU_US.values()), rel=0.005)
@@ -219,6 +247,28 @@ def test_restart_post_takes_the_slowest_pixel(post, tmp_path, slow_pixel):
     cases.write_restart(folder, output_taus=taus)
     _, figures = post("restart", folder)
     assert values(figures, "output_settle_us")[0] == pytest.approx(cases.restart_settle_us(40e-6), rel=0.005)
+
+
+def test_restart_post_split_records(post, tmp_path):
+    # the brown-out runs as a bench of its own, the other records and the code change as another
+    folder = tmp_path / "restart"
+    folder.mkdir()
+    cases.write_restart(folder, level="3n")
+    _, events = post("restart", folder, args=("enable", "drop", "code"))
+    _, brownout = post("restart", folder, args=("brownout",))
+    assert len(values(events, "restart_us")) == 2
+    assert len(values(brownout, "restart_us")) == 1
+    assert values(brownout, "vtau_settle_us") == []
+    assert len(values(events, "vtau_settle_us")) == 2
+
+
+def test_restart_post_unknown_record(post, tmp_path):
+    folder = tmp_path / "restart"
+    folder.mkdir()
+    cases.write_restart(folder, level="3n")
+    process, _ = post("restart", folder, args=("brownot",))
+    assert process.returncode != 0
+    assert "brownot" in process.stderr
 
 
 def test_restart_post_stuck_reference(post, tmp_path):

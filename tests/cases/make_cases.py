@@ -106,6 +106,17 @@ def write_tau(folder, tau_us=TAU_US):
         write_table(Path(folder) / f"tau_{level}.dat", columns)
 
 
+def write_tau_code(folder, code, scale, record, tau_us=TAU_US):
+    """The tau bench's records at a time-constant code: every time constant times scale."""
+    time = step_axis(EDGE + record, 800)
+    for level, tau in tau_us.items():
+        light = LIGHT_A[level]
+        columns = {"time": time, "light": light_step(time, light, 1.2 * light)}
+        for pixel, pixel_scale in TAU_PIXEL_SCALE.items():
+            columns[f"ipix{pixel}"] = two_pole(time, 0.8 * light, 0.16 * light, tau * pixel_scale * scale * 1e-6)
+        write_table(Path(folder) / f"tau_code{code}_{level}.dat", columns)
+
+
 STRIP_TAU_US = {7: 19.4, 8: 20.0, 9: 21.1}
 
 

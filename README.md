@@ -23,7 +23,7 @@ The bias taps I0 through a mirror of matched 0.5u/10u NMOS strings into a diode 
 and a static start-up compares the two sides of the reference's K = 8 pair, so it starts the reference from a
 supply ramp, from en and at a steady supply alike. Two mode pins select the time constant by whole units of that
 group (10, 20, 40 or 80 us at tt), and en powers the bias down. The bias is judged alone, with one schematic pixel,
-in signoff/bias.toml, and inside the row by the restart bench.
+in signoff/bias.toml, and inside the row by the restart, drop and brown-out benches.
 
 ## Block diagram
 
@@ -129,8 +129,8 @@ make check    # pytest of the measurement code, then signoff run on the strip, t
 ```
 
 `make corners` runs every bench at the three corners, `make crossings` the shortest benches where the corners leave
-gaps (slow and hot, fast and cold, fast and hot at 1.08 V, passives against transistors), and `make mc` the mismatch
-bench with five samples. `make rtl` builds the sequencer for d_cosim, and `make rtl-check` synthesises it in Yosys and
+gaps (slow and hot, fast and cold, fast and hot at 1.08 V, passives against transistors), `make tau-codes` the row's
+five light levels at codes 1 and 3 at the three corners, and `make mc` the mismatch bench with five samples. `make rtl` builds the sequencer for d_cosim, and `make rtl-check` synthesises it in Yosys and
 fails on a latch. `make layout` draws the strip of pixels 7 to 9 (build/layout/strip.gds) and runs its DRC and LVS,
 `make pex` extracts it, and `make layout-picture` redraws doc/strip_layout.png from the GDS. `make model` compiles the
 Verilog-A pixel with OpenVAF, and `make spacetime` fits it at tt through the model bench and runs it alone on 64 pixels

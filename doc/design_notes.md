@@ -400,7 +400,10 @@ nodes to vss, and the group switches close, so no node of the bias floats. The b
 apply. The row's operating point with en low reaches ngspice only through the transient
 fallback, so the restart bench starts enabled and holds en low for 50 us before it rises. With KLU that record
 stopped with 'timestep too small' at a photodiode junction just after en fell, and the sparse solver goes on, so
-the restart deck selects it for itself.
+the restart decks select it for themselves. The events run as three benches at each light (restart with the code
+change, drop and brownout), because in one deck the four records took 10 to 15 minutes a corner and set the
+length of CI. The brown-out stays on the sparse solver too: with KLU its record alone ran 17 minutes at tt without
+finishing.
 
 ### Time-constant code
 
@@ -423,9 +426,53 @@ and the sink. Three attempts are recorded:
    20 us, but the whole row's operating point at ss_cold then failed every stepping method and fell back to the
    transient (edge bench), so it was not taken.
 
-The ratio rows stay on signoff/pending with these figures. A level shift that the operating point finds at every
-corner (for example a PTAT shift from two PMOS at a density ratio near 200, or a nodeset-free start of the follower
-loop) is the next step.
+Three more attempts followed. Each was judged first by the I0 of one pixel unit on vtau at the operating point, at
+the three corners and five crossings (a quick deck outside the project), then by bias_tau and by the row's edge
+bench at ss_cold, whose operating point is the hardest one of the row:
+
+4. An NMOS follower down from the drains and a PMOS follower back up to vtau (four 10u/1u NMOS fingers on
+   I_ref / 16, two 10u/1u PMOS on 80 nA, 2.4 pF on the drains). The shift, a difference of two subthreshold gate
+   voltages, is 0.14 to 0.19 V at every corner, and the loop has 78 to 81 degrees of phase margin at every code.
+   bias_tau read 0.508, 1.990 and 4.003 at ff_hot, but the row's operating point at ss_cold failed dynamic gmin,
+   true gmin and source stepping, with KLU and with the sparse solver, with nodesets on the bias's nodes, with more
+   stepping and with pivtol at 1e-18. With an ideal buffer in place of both followers it failed the same way, so
+   the cause is the high-impedance node between the drains and vtau, not the followers.
+5. No high-impedance node: seven units of block a diode-connected on vtau, and their current taken down to the
+   other units' drains through a unit-sized PMOS diode (and a reverse diode for the search), so every unit's current
+   still ends in the sink and the drains sit one VSG under vtau. The edge bench's operating point at ss_cold then
+   converged by dynamic gmin stepping, and bias_tau read 0.509, 1.984 and 3.966 at ff_hot. But bias_tau's one-pixel
+   operating point at ss_cold, 3 nA and codes 2 and 3 failed every method including the transient fallback (also
+   with gmin at 1e-13 and 1e-12 in a copy of that deck), so its ss_cold rows had no value.
+6. The present group with only the switches made small (0.3u/1u, each in its own well): bias_tau read 0.513, 1.941
+   and 3.672 at ff_hot, which leaves code 3 short, and its one-pixel operating point at ss_cold failed as in 5.
+
+In every failing case ngspice reports a singular matrix at the internal noise node of a PSP device in a long chain
+of subthreshold segments (the vcg replica's segments, the start-up's sense string, the PH2 diodes' segments), and
+the committed design reaches that same bench's operating point at code 3 only through the transient fallback. The
+bias is therefore kept as in attempt 1, and the ratio rows stay on signoff/pending with its figures. Attempt 5 is
+the circuit to take once the one-pixel bench's operating point at ss_cold is made robust.
+
+The code decoding itself has a row of its own, read in a short bench (bias_code): the I0 of one pixel unit at each
+code at the operating point, with the codes in time-constant order (1, 0, 2, 3) each at least 1.5 times the one
+before. It reads 1.98 at tt, 2.00 at ss_cold and 1.82 at ff_hot (signoff sim of bias_code), and the bias's planted
+fault, the two select bits swapped in the port list, drops it to 0.50.
+
+### The row at codes 1 and 3
+
+`make tau-codes` runs the row with the extracted strip at codes 1 and 3, at the five light levels of the tau bench,
+each fit placed by its own code's time constant as in bias_tau. Its results (signoff sim of tau_code1 and
+tau_code3, one run a corner):
+
+| Code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | 9.96 to 10.36 us, ratio 1.040 | 11.92 to 12.49 us, ratio 1.047 | 8.09 to 8.47 us at 10 to 300 nA; no value at 3 nA |
+| 3 | 76.19 to 77.63 us, ratio 1.019 | SS3 | 53.16 to 54.00 us, ratio 1.016 |
+
+At code 1, 3 nA and ff_hot the fits from 20 us and 30 us after the edge differ by 2.7%, beyond the 2% at which the
+fit gives no value: with a time constant of 8 us the 2 us input pole at 3 nA still shows 2.5 time constants after the
+edge. At tt they differ by 1.9% there. The one-pixel bench reads the same case 1.8% apart. At code 3 and ss_cold the
+row's operating point at 10 nA failed every stepping method and went to the transient fallback, as bias_tau does at
+code 3 (signoff/pending, bias-code3-op).
 
 ## Crossings
 
