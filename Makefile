@@ -61,16 +61,17 @@ mc: rtl layout-gds
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, the drawn strip's first, because the row reads the strip's extracted netlist.
-# The bias needs neither, so it runs beside them and its output follows theirs.
+# Every configuration. The row extracts the strip for itself and the bias needs neither, so the three
+# run side by side, and their outputs follow one another once all have ended.
 signoff: rtl layout-gds model
 	mkdir -p build
+	$(SIGNOFF) run signoff/strip.toml > build/signoff-strip.log 2>&1 & strip=$$!; \
 	$(SIGNOFF) run signoff/bias.toml > build/signoff-bias.log 2>&1 & bias=$$!; \
-	$(SIGNOFF) run signoff/strip.toml && $(SIGNOFF) run $(CONFIG); row=$$?; \
-	wait $$bias; bias_status=$$?; \
-	cat build/signoff-bias.log; \
-	echo "signoff exit status: strip and row $$row, bias $$bias_status"; \
-	[ $$row -eq 0 ] && [ $$bias_status -eq 0 ]
+	$(SIGNOFF) run $(CONFIG) > build/signoff-rosedge.log 2>&1; row=$$?; \
+	wait $$strip; strip_status=$$?; wait $$bias; bias_status=$$?; \
+	cat build/signoff-strip.log build/signoff-bias.log build/signoff-rosedge.log; \
+	echo "signoff exit status: strip $$strip_status, bias $$bias_status, row $$row"; \
+	[ $$strip_status -eq 0 ] && [ $$bias_status -eq 0 ] && [ $$row -eq 0 ]
 
 check: test signoff
 

@@ -7,7 +7,7 @@
 set wr_singlescale
 set wr_vecnames
 
-* Supplies down to 0.3 V from 60 us to 260 us, back at 2.27 ms. The photodiodes' transit time is
+* Supplies down to 0.3 V from 60 us to 260 us, back at 2.26 ms. The photodiodes' transit time is
 * held at zero, as in the start-up bench, because the brown-out takes their junctions through forward bias.
 alterparam brownout=10u
 reset

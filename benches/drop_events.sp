@@ -12,7 +12,8 @@ alterparam enfall=10u
 alterparam enrise=20u
 reset
 save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-tran 0.2u 200u
+* steps up to 1 us, which moves the settling times by about half a microsecond
+tran 0.2u 200u 0 1u
 let iref = i(vreplica)
 let vr = v(vdd) - v(xlit.xrow.xbias.degen)
 let ipix7 = -i(vdump7)

@@ -29,7 +29,8 @@ xlit vdd vddd 0 vsm vh iout
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 170u
+* steps up to 1 us, as in the tau bench
+tran 0.2u 170u 0 1u
 let light = i(v.xlit.xpd8.vsense)
 let ipix0 = -i(vdump0)
 let ipix1 = -i(vdump1)

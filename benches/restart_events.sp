@@ -15,7 +15,8 @@ alterparam enfall=5u
 alterparam enrise=55u
 reset
 save vdd xlit.xrow.xbias.degen vreplica#branch vdump7#branch vdump8#branch vdump9#branch
-tran 0.2u 235u
+* steps up to 1 us, which moves the settling times by about half a microsecond
+tran 0.2u 235u 0 1u
 let iref = i(vreplica)
 let vr = v(vdd) - v(xlit.xrow.xbias.degen)
 let ipix7 = -i(vdump7)

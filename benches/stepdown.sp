@@ -15,7 +15,8 @@ xlit vdd vddd 0 vsm vh iout
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 200u
+* steps up to 1 us, as in the tau bench
+tran 0.2u 200u 0 1u
 let light = i(v.xlit.xpd8.vsense)
 let ipix7 = -i(vdump7)
 let ipix8 = -i(vdump8)

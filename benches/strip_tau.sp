@@ -20,7 +20,8 @@ xstrip pd7 pd8 pd9 d7 d7 d9 d9 vsm vh vtau vstd vcg low low low iout dump7 dump8
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.2u 170u
+* steps up to 1 us, as in the tau bench
+tran 0.2u 170u 0 1u
 let light = i(v.xpd8.vsense)
 let ipix7 = -i(vdump7)
 let ipix8 = -i(vdump8)

@@ -13,7 +13,7 @@ from .waveform import column
 PIXELS = (7, 8, 9)
 
 # event ending each record: en back high, or the supply back at its value
-EVENTS = {"enable": 55e-6, "drop": 20e-6, "brownout": 2.27e-3}
+EVENTS = {"enable": 55e-6, "drop": 20e-6, "brownout": 2.26e-3}
 
 # Each record starts at the enabled row's operating point, read over this window. The outputs must
 # then be back within 10% within 100 us plus five time constants; five of the least time constant

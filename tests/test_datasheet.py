@@ -75,3 +75,32 @@ def test_a_bias_row_without_its_netlist_stops_the_datasheet(tmp_path, problems):
     (bias / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nbias_match,tt,1,,schematic\n")
     assert datasheet.bias_netlist(bias) == "unknown"
     assert "bias_tau" in problems[0]
+
+
+def ratio_folder(tmp_path, ratios):
+    bias = tmp_path / "bias"
+    for corner, values in ratios.items():
+        run = bias / "spec" / "bias_tau" / corner
+        run.mkdir(parents=True)
+        (run / "post.log").write_text("".join(f"ratio_code{code} = {value}\n" for code, value in zip((1, 2, 3), values)))
+    return bias
+
+
+def test_code_ratios_at_every_corner(tmp_path, problems):
+    table = datasheet.code_ratio_table(ratio_folder(tmp_path, {"tt": (0.509, 1.987, 3.905),
+                                                                "ss_cold": (0.5, 2.0, 4.0),
+                                                                "ff_hot": (0.528, 1.882, 3.458)}))
+    assert problems == []
+    assert "| ff_hot | 0.528 | 1.882 | 3.458 |" in table
+    assert "At ff_hot a ratio falls outside 3%" in table
+
+
+def test_code_ratios_all_within(tmp_path, problems):
+    table = datasheet.code_ratio_table(ratio_folder(tmp_path, {corner: (0.51, 1.97, 3.95)
+                                                                for corner in ("tt", "ss_cold", "ff_hot")}))
+    assert "Every ratio holds within 3%" in table
+
+
+def test_code_ratios_missing_corner(tmp_path, problems):
+    assert datasheet.code_ratio_table(ratio_folder(tmp_path, {"tt": (0.51, 1.97, 3.95)})) is None
+    assert problems and "ss_cold" in problems[0]

@@ -28,6 +28,8 @@ STRIP_PIXELS = 3
 LEVELS = ("3n", "10n", "30n", "100n", "300n")
 CODES = (0, 1, 2, 3)
 CODE_LEVELS = ("3n", "30n", "300n")
+CODE_NOMINAL = {1: 0.5, 2: 2.0, 3: 4.0}
+CODE_TOLERANCE = 0.03
 NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 
 # Where each row is read. Every bench of the row runs the transistor row with the extracted strip as
@@ -279,6 +281,27 @@ def code_table(taus, reference):
     return "\n".join(lines)
 
 
+def code_ratio_table(bias):
+    """tau(code) over tau(0) at 30 nA at every corner, and the corners where one leaves 3% of its nominal."""
+    lines = ["| Corner | Code 1 | Code 2 | Code 3 |", "|---|---|---|---|"]
+    outside = []
+    for corner in CORNERS:
+        found = dict(bench_figures(bias, "bias_tau", corner))
+        ratios = [found.get(f"ratio_code{code}") for code in CODES[1:]]
+        if any(not isinstance(ratio, float) for ratio in ratios):
+            PROBLEMS.append(f"bias_tau bench at {corner} printed no ratio for every code")
+            return None
+        lines.append(f"| {corner} | " + " | ".join(f"{ratio:.3f}" for ratio in ratios) + " |")
+        if any(abs(ratio / CODE_NOMINAL[code] - 1) > CODE_TOLERANCE for code, ratio in zip(CODES[1:], ratios)):
+            outside.append(corner)
+    if outside:
+        verdict = (f"At {' and '.join(outside)} a ratio falls outside 3% of its nominal; signoff/pending lists it, "
+                   "and the design notes (\"Bias block\") give the cause.")
+    else:
+        verdict = "Every ratio holds within 3% of its nominal at every corner."
+    return "\n".join(lines) + "\n\n" + verdict
+
+
 def plot_codes(taus, path):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=110)
@@ -398,6 +421,10 @@ not pull the short code's reading.
 
 {codes}
 
+The same bench at every corner, the time constant at each code over the one at code 0, 30 nA:
+
+{code_ratios}
+
 ![PH2 time constant at each code](datasheet_codes.png)
 
 ## Model
@@ -470,6 +497,7 @@ def main():
         strip=results_table(strip_rows, values(strip), strip, "strip", pending),
         parameters=parameter_table(rosedge), model=model_table(rosedge),
         codes=code_table(code_taus, code_reference) if code_taus else "", bias_netlist=bias_netlist(bias),
+        code_ratios=code_ratio_table(bias) or "",
         dark_pixel=f"{dark_pixel(rosedge):.1f}", pitch=PITCH_UM, height=f"{pixel_height(strip):.1f}",
         st_onset=f"{st.get('onset_ratio', float('nan')):.2f}", st_edge=f"{st.get('bar_edge_excess_pct', float('nan')):.1f}",
         st_dark=f"{st.get('offset_dark_us', float('nan')):.0f}", st_recovery=f"{st.get('offset_recovery_us', float('nan')):.0f}")

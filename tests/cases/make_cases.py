@@ -276,7 +276,7 @@ def write_startup(folder, iref=STARTUP_IREF, slope=STARTUP_SLOPE, taus=STARTUP_T
 
 
 # restart bench: the reference and the outputs recover with a pole each after every event
-RESTART_EVENTS = {"enable": 55e-6, "drop": 20e-6, "brownout": 2.27e-3}
+RESTART_EVENTS = {"enable": 55e-6, "drop": 20e-6, "brownout": 2.26e-3}
 RESTART_ENDS = {"enable": 235e-6, "drop": 200e-6, "brownout": 2.45e-3}
 RESTART_REFERENCE_TAU = {"3n": 4e-6, "300n": 6e-6}
 RESTART_OUTPUT_TAU = {7: 20e-6, 8: 30e-6, 9: 25e-6}
