@@ -32,7 +32,8 @@ set wr_singlescale
 set wr_vecnames
 
 * Each record runs to about eight of its code's time constant at the slow corner, so the fit can end
-* at eight of its own.
+* at eight of its own. Steps reach a twentieth of the code's time constant, except at code 1, whose
+* 3 nA fits sit close to their 2% agreement at ff_hot and keep the fine grid.
 foreach level 3n 30n 300n
   alterparam light=$level
 
@@ -40,7 +41,7 @@ foreach level 3n 30n 300n
   alterparam sel1=0
   reset
   save v.xpd.vsense#branch vdump#branch
-  tran 0.2u 220u
+  tran 0.2u 220u 0 1u
   let light = i(v.xpd.vsense)
   let ipix0 = -i(vdump)
   wrdata bias_tau_code0_{$level}.dat light ipix0
@@ -57,7 +58,7 @@ foreach level 3n 30n 300n
   alterparam sel1=1
   reset
   save v.xpd.vsense#branch vdump#branch
-  tran 0.4u 430u
+  tran 0.4u 430u 0 2u
   let light = i(v.xpd.vsense)
   let ipix0 = -i(vdump)
   wrdata bias_tau_code2_{$level}.dat light ipix0
@@ -65,7 +66,7 @@ foreach level 3n 30n 300n
   alterparam sel0=1
   reset
   save v.xpd.vsense#branch vdump#branch
-  tran 0.8u 850u 0 1u
+  tran 0.8u 850u 0 4u
   let light = i(v.xpd.vsense)
   let ipix0 = -i(vdump)
   wrdata bias_tau_code3_{$level}.dat light ipix0

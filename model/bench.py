@@ -126,7 +126,7 @@ def block_parameters(sim):
 
     # PH2 alone: its output diode carries L, which follows the input copy with tau
     body = PIXEL.replace(".param light=30n after=30n", ".param light=30n after=36n")
-    control = "\n".join([f"save v.xpd.vsense#branch {current('xpix.xph2.xlout.xtop')}", "tran 0.2u 170u",
+    control = "\n".join([f"save v.xpd.vsense#branch {current('xpix.xph2.xlout.xtop')}", "tran 0.2u 170u 0 1u",
                          "let light = abs(i(v.xpd.vsense))", f"let ldiode = abs({current('xpix.xph2.xlout.xtop')})",
                          "wrdata ph2_step.dat light ldiode"])
     sim.run("ph2_step", body, control)
@@ -269,7 +269,7 @@ xstrip pd7 pd8 pd9 d7 d7 d9 d9 vsm vh vtau vstd vcg low low low iout dump7 dump8
 
 def strip_step(sim, name, light, after):
     body = STRIP.replace(".param light=30n after=36n", f".param light={light} after={after}")
-    control = "\n".join([f"save v.xpd{FIT_PIXEL}.vsense#branch vdump{FIT_PIXEL}#branch", "tran 0.2u 170u",
+    control = "\n".join([f"save v.xpd{FIT_PIXEL}.vsense#branch vdump{FIT_PIXEL}#branch", "tran 0.2u 170u 0 1u",
                          f"let light = abs(i(v.xpd{FIT_PIXEL}.vsense))", f"let output = -i(vdump{FIT_PIXEL})",
                          f"wrdata {name}.dat light output"])
     sim.run(name, body, control)
