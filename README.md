@@ -62,13 +62,9 @@ the pins; every bench of the row does the same unless it exercises the modes.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 4759c65 with the shared folder beside it. That run
-read every row of the three configurations and failed on one planted fault only: under the PH2 I0 fault the model
-bench stopped at ff_hot on its time-constant code fits instead of giving a figure. The model bench now gives no code
-figure in that case and goes on (commit 4454206). With the fault applied to a clone of that commit, the model bench
-at ff_hot reads a model agreement of 50.3% against 10%, so the fault is caught there; the whole CI was not run again
-after that commit. signoff/rosedge.toml runs every bench of the row with the extracted netlist of the drawn strip (pixels 7 to
-9); signoff/strip.toml judges the strip alone and signoff/bias.toml the bias alone with one schematic pixel. Power is
+The figures below come from the CI run on a clean clone of commit 36477b2 with the shared folder beside it, which
+read every row of the three configurations and caught every planted fault. signoff/rosedge.toml runs every bench of
+the row with the extracted netlist of the drawn strip (pixels 7 to 9); signoff/strip.toml judges the strip alone and signoff/bias.toml the bias alone with one schematic pixel. Power is
 read on row_schematic, sixteen schematic pixels, and the readout bench reads pixel 6, a schematic pixel beside the
 strip, because device currents can't be probed on an extracted netlist. signoff calls every row of
 signoff/rosedge.toml "on the schematic", its term for a configuration of kind models. Corners: tt (1.2 V, 27 C),
@@ -77,36 +73,39 @@ samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| PH2 time constant at 30 nA | 17 to 23 us | 19.78 us | | | extracted strip | met |
-| Least time constant, 3 to 300 nA | 12 us or more | 19.38 us | 23.61 us | 15.27 us | extracted strip | met |
-| Largest time constant, 3 to 300 nA | 30 us or less | 19.97 us | 24.22 us | 15.83 us | extracted strip | met |
-| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.031 | 1.026 | 1.036 | extracted strip | met |
+| PH2 time constant at 30 nA | 17 to 23 us | 19.76 us |  |  | extracted strip | met |
+| Least time constant, 3 to 300 nA | 12 us or more | 19.34 us | 23.58 us | 15.22 us | extracted strip | met |
+| Largest time constant, 3 to 300 nA | 30 us or less | 19.96 us | 24.21 us | 15.82 us | extracted strip | met |
+| Largest over smallest, 3 to 300 nA | 1.5 or less (1.2 stretch) | 1.032 | 1.027 | 1.039 | extracted strip | met |
 | PH1 peak over settled change, 10 to 100 nA | 1.5 to 4 | 2.37 | 2.33 | 2.49 | extracted strip | met |
 | Edge excess, half row 100 nA and 10 nA, dump pins | 20% or more | 61.7% | 62.6% | 63.2% | extracted strip | met |
 | Edge excess, scanned through the sequencer and bus | 20% or more | 61.1% | 62.3% | 58.3% | extracted strip | met |
-| Time-constant sigma across sixteen pixels | 8% or less | 2.8 to 5.1% | | | extracted strip | met |
-| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 25.6 to 41.3% | | | extracted strip | missed, listed in signoff/pending |
-| Supply power at 30 nA, whole row | 15 uW or less | 5.06 uW | | | schematic | met |
+| Time-constant sigma across sixteen pixels | 8% or less | 2.8 to 5.2% |  |  | extracted strip | met |
+| Output fixed-pattern sigma at 30 nA (stretch) | 5% or less | 25.6 to 41.3% |  |  | extracted strip | missed, listed in signoff/pending |
+| Supply power at 30 nA, whole row | 15 uW or less | 5.06 uW |  |  | schematic | met |
 | Model time constant against the extracted strip, 30 nA | 10% or less | 4.8% | 4.3% | 5.2% | model and extracted strip | met |
 | Bias settling after a 1 us and a 1 ms ramp, 3 and 300 nA | 100 us or less | 6.8 us | 7.6 us | 6.0 us | extracted strip | met |
 | Reference conducting after each ramp, V(R) over UT ln 8 | 1.15 to 1.7 | 1.23 | 1.21 | 1.29 | extracted strip | met |
 | Bias loop gain | 0.7 or less | 0.321 | 0.323 | 0.297 | extracted strip | met |
-| Restart in the row after en, an en drop and a brown-out, 3 and 300 nA: I_ref (own row) | 100 us or less | 7.4 us | 8.1 us | 6.6 us | extracted strip | met |
-| Same events: strip outputs within 10% (own row) | 160 us or less | 8.4 us | 12.9 us | 10.2 us | extracted strip | met |
-| I0 unit after a code change 0 to 3 and back, within 1% (own row) | 20 us or less | 14.9 us | 15.7 us | 13.1 us | extracted strip | met |
-| Sequencer bench: mismatches, unknown outputs after reset, checked cycles | 0, 0, 1000 or more | 0, 0, 7263 | | | RTL in Icarus | met |
-| Sequencer flow at 20 ns, 5% derate: setup and hold slack | 0 ns or more | 9.006 ns, 0.122 ns | | | stock OpenROAD flow, slow and fast Liberty | met |
-| Sequencer flow: routing violations, kit DRC errors | 0 | 0, 0 | | | stock OpenROAD flow | met |
-| Readout gain, 3 to 300 nA (own row) | 4.5 to 5.5 | 5.005 to 5.010 | 4.999 to 5.003 | 5.013 to 5.036 | schematic pixel 6 | met |
+| Restart in the row after en rises and after an en drop, 3 and 300 nA: I_ref (own rows) | 100 us or less | 6.8 us | 7.5 us | 6.3 us | extracted strip | met |
+| Same events: strip outputs within 10% (own rows) | 160 us or less | 7.5 us | 14.2 us | 9.0 us | extracted strip | met |
+| Brown-out, 3 and 300 nA: I_ref within 2% and outputs within 10% once the supply is back (own rows) | 100 us, 160 us | 0.0 us | 0.0 us | 0.0 us | extracted strip | met |
+| Reference conducting at the end of every restart record (own rows) | 1.15 to 1.7 | 1.23 | 1.21 | 1.29 | extracted strip | met |
+| I0 unit after a code change 0 to 3 and back, within 1% (own rows) | 20 us or less | 14.9 us | 15.7 us | 13.1 us | extracted strip | met |
+| Sequencer bench: mismatches, unknown outputs after reset, checked cycles | 0, 0, 1000 or more | 0, 0, 7263 |  |  | RTL in Icarus | met |
+| Sequencer flow at 20 ns, 5% derate: setup and hold slack | 0 ns or more | 9.006 ns, 0.122 ns |  |  | stock OpenROAD flow, slow and fast Liberty | met |
+| Sequencer flow: routing violations, kit DRC errors | 0 | 0, 0 |  |  | stock OpenROAD flow | met |
+| Readout gain, 3 to 300 nA (own row) | 4.5 to 5.5 | 5.005 to 5.010 | 4.999 to 5.003 | 5.013 to 5.035 | schematic pixel 6 | met |
 | a, 3 to 300 nA (own row) | 0.45 to 0.55 | 0.498 | 0.497 to 0.498 | 0.499 to 0.501 | schematic pixel 6 | met |
 | k, 3 to 300 nA (own row) | 0.27 to 0.33 | 0.284 to 0.285 | 0.276 to 0.280 | 0.293 to 0.316 | schematic pixel 6 | met |
 | Least NMOS diode gate at 3 nA (own row) | 4 UT or more | 11.7 UT | 17.9 UT | 6.0 UT | schematic pixel 6 | met |
 | Least self-cascode inner node (own row) | 3.5 UT or more | 8.3 UT | 9.6 UT | 5.7 UT | schematic pixel 6 | met |
 | Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 95.7 us | 118.4 us | 73.5 us | extracted strip | missed, listed in signoff/pending |
-| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.78 us | 24.10 us | 15.61 us | extracted strip | met |
-| Bias with one pixel: time constant at 30 nA, code 0 | 12 to 30 us | 18.85 us | 23.11 us | 14.80 us | schematic bias and pixel | met on the schematic; the bias is not drawn yet |
-| Code ratios tau(1), tau(2), tau(3) over tau(0) (own rows) | 0.5, 2, 4 within 3% | 0.511, 1.974, 3.905 | 0.509, 1.987, 3.938 | 0.528, 1.882, 3.458 | schematic bias and pixel | missed at ff_hot, listed in signoff/pending |
-| Time constant over light at each code (own rows) | 1.5 or less | 1.017 to 1.059 | 1.013 to 1.058 | 1.013 to 1.057 | schematic bias and pixel | met on the schematic |
+| Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.77 us | 24.09 us | 15.59 us | extracted strip | met |
+| Bias with one pixel: time constant at 30 nA, code 0 | 12 to 30 us | 18.83 us | 23.09 us | 14.77 us | schematic bias and pixel | met on the schematic; the bias is not drawn yet |
+| Code ratios tau(1), tau(2), tau(3) over tau(0) (own rows) | 0.5, 2, 4 within 3% | 0.512, 1.975, 3.906 | 0.509, 1.987, 3.939 | 0.529, 1.882, 3.457 | schematic bias and pixel | missed at ff_hot, listed in signoff/pending |
+| Code decoding: least I0 step between neighbouring codes (own row) | 1.5 or more | 1.983 | 1.997 | 1.817 | schematic bias | met on the schematic |
+| Time constant over light at each code (own rows) | 1.5 or less | 1.017 to 1.058 | 1.013 to 1.057 | 1.013 to 1.057 | schematic bias and pixel | met on the schematic |
 | vtau line current, sigma over mean, 30 samples (own row) | 1.5% or less | 1.44% | | | schematic bias | met on the schematic |
 | Bias start-up: restart, standing current (own rows) | 100 us, 2 nA | 10.4 us, 1.03 nA | 11.2 us, 0.79 nA | 9.6 us, 1.61 nA | schematic bias and pixel | met on the schematic |
 | Bias current with en low, 27 C (own row) | 10 nA or less | 5.4 nA | | | schematic bias | met on the schematic |
@@ -115,11 +114,11 @@ The specification's rows hold at every corner. At ss_cold the dark pixel beside 
 strip, reads -7.5 nA on the bus in this run, because its steering node comes down to the bus's level slowly through
 the bus switch alone (design notes, "Dark pixels on the bus"). The strip passes the kit's KLayout DRC with no error
 and matches its schematic in LVS; its pixel is 40 um by 59.8 um, and extraction adds 4.9% to the strip's time
-constant against its schematic (design notes, "Extracted strip against its schematic"). In that CI run the strip's
-layout fault, the bias's fault and two of the row's three faults were caught; the third is the PH2 I0 fault above. make crossings was rerun with
-the present pixel and bias; the design notes ("Crossings") give its figures. doc/datasheet.md was last written from
-the CI run of commit 812e82e and was not regenerated from this run. signoff/pending lists every open item with its
-reason.
+constant against its schematic (design notes, "Extracted strip against its schematic"). In this CI run every planted
+fault was caught: the strip's layout fault, the bias's swapped select bits (on the code_step row) and the row's three.
+make crossings was last run with the present pixel and bias, before the step limits of the row's long records were
+widened, and the design notes ("Crossings") give its figures. doc/datasheet.md is written from this run.
+signoff/pending lists every open item with its reason.
 
 ## Use
 
@@ -162,9 +161,10 @@ it can and runs `make check`.
 
 ## CI
 
-CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 4759c65, on 8 cores, took 2685 s of wall time
-(about 45 minutes, with two single-bench runs on the same machine beside it), over the 30 minutes the project aims
-at; signoff/pending lists it. It holds pytest, the strip's DRC, LVS, extraction and bench, the bias configuration,
-the row's configuration with its planted faults, the model bench, the sequencer's bench and its flow. The longest
-single simulations are the main bench and the two restart benches, about ten to fifteen minutes of wall time each
-at each corner.
+CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 36477b2, on 8 cores with nothing else
+running, took 1689 s of wall time, within the 30 minutes the project aims at. The run of commit fa6bfba before it,
+with the bias and model benches on their finer step limits, took 1929 s. It holds pytest, then the strip's DRC, LVS,
+extraction and bench, the bias configuration and the row's configuration side by side, each with its planted
+faults, the row's configuration holding the model bench, the sequencer's bench and its flow. The longest single
+simulations are the main bench (about 15 minutes at each corner with the machine full) and the startup bench
+(8 to 11 minutes).

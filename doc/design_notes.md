@@ -466,13 +466,14 @@ tau_code3, one run a corner):
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 1 | 9.96 to 10.36 us, ratio 1.040 | 11.92 to 12.49 us, ratio 1.047 | 8.09 to 8.47 us at 10 to 300 nA; no value at 3 nA |
-| 3 | 76.19 to 77.63 us, ratio 1.019 | SS3 | 53.16 to 54.00 us, ratio 1.016 |
+| 3 | 76.19 to 77.63 us, ratio 1.019 | not read (below) | 53.16 to 54.00 us, ratio 1.016 |
 
 At code 1, 3 nA and ff_hot the fits from 20 us and 30 us after the edge differ by 2.7%, beyond the 2% at which the
 fit gives no value: with a time constant of 8 us the 2 us input pole at 3 nA still shows 2.5 time constants after the
 edge. At tt they differ by 1.9% there. The one-pixel bench reads the same case 1.8% apart. At code 3 and ss_cold the
 row's operating point at 10 nA failed every stepping method and went to the transient fallback, as bias_tau does at
-code 3 (signoff/pending, bias-code3-op).
+code 3 (signoff/pending, bias-code3-op), and that run was stopped before its last three levels so as not to share
+the machine with a CI run.
 
 ## Crossings
 
@@ -503,6 +504,24 @@ The bias alone with one pixel: bias_tau 15.0 to 22.95 us at code 0, restart 9.5 
 hot with 1.08 V the code 1 fits at 3 nA differ by 2.07%, so that level gives no value and light_ratio_code1 none. The
 bias's current with en low, judged at tt only, reads 7.8 nA fast at -10 C, 19.8 nA slow at 85 C and 122 to 128 nA
 hot and fast.
+
+## CI time
+
+CI is bound by processor time. In the CI run of commit 71e2696 (2419 s) the row's benches took about 290 minutes of
+simulation on 8 cores. The main bench took 17 to 20 minutes a corner, the tau and startup benches 10 to 13, and
+the restart benches, then four records in one deck, 7 to 10. Three changes followed. Every event of the restart
+bench is now a bench of its own (restart with the code change, drop, brownout), so they run side by side. The
+row's long records (tau, mismatch, stepdown, the strip's tau and the restart and drop records) let ngspice take steps
+of up to 1 us instead of 0.2 us. The tau figures moved by at most 0.2% and the settling times by about half a
+microsecond. The three configurations run side by side, because the row extracts the strip for itself. The CI run
+of commit fa6bfba then took 1929 s, with 225 minutes of simulation in the row's configuration. Steps of up to 4 us
+in the startup bench's 1 ms ramp stopped the row at ss_cold with 'timestep too small', and up to 20 ns in the main
+bench saved no time, so both keep their grids. The configuration lists the benches longest first. In that run the main bench
+started first, but the startup bench only after the tau, onset, edge, mismatch, power and model benches, so the
+list sets only part of the order in which signoff starts them. bias_tau's records at codes 0, 2 and 3 then took
+steps of up to a twentieth of their time constant, and the model bench's 170 us records up to 1 us, and the CI run
+of commit 36477b2 took 1689 s with 196 minutes of processor time. The code ratios moved by at most 0.2% (0.528 to
+0.529 at code 1 and ff_hot).
 
 ## Main bench and the clock
 
