@@ -432,7 +432,8 @@ bench at ss_cold, whose operating point is the hardest one of the row:
 
 4. An NMOS follower down from the drains and a PMOS follower back up to vtau (four 10u/1u NMOS fingers on
    I_ref / 16, two 10u/1u PMOS on 80 nA, 2.4 pF on the drains). The shift, a difference of two subthreshold gate
-   voltages, is 0.14 to 0.19 V at every corner, and the loop has 78 to 81 degrees of phase margin at every code.
+   voltages, is 0.13 to 0.20 V at the corners and crossings read, and the loop has 78 to 81 degrees of phase margin
+   at every code at tt, ss_cold, ff_hot and fast at -10 C.
    bias_tau read 0.508, 1.990 and 4.003 at ff_hot, but the row's operating point at ss_cold failed dynamic gmin,
    true gmin and source stepping, with KLU and with the sparse solver, with nodesets on the bias's nodes, with more
    stepping and with pivtol at 1e-18. With an ideal buffer in place of both followers it failed the same way, so
@@ -441,14 +442,15 @@ bench at ss_cold, whose operating point is the hardest one of the row:
    other units' drains through a unit-sized PMOS diode (and a reverse diode for the search), so every unit's current
    still ends in the sink and the drains sit one VSG under vtau. The edge bench's operating point at ss_cold then
    converged by dynamic gmin stepping, and bias_tau read 0.509, 1.984 and 3.966 at ff_hot. But bias_tau's one-pixel
-   operating point at ss_cold, 3 nA and codes 2 and 3 failed every method including the transient fallback (also
-   with gmin at 1e-13 and 1e-12 in a copy of that deck), so its ss_cold rows had no value.
+   operating point at ss_cold and 3 nA failed every stepping method at codes 2 and 3, and at code 3 the transient
+   fallback failed too, so its ss_cold rows had no value. With gmin at 1e-13 or 1e-12 in a copy of that deck, code 3
+   still failed every stepping method.
 6. The present group with only the switches made small (0.3u/1u, each in its own well): bias_tau read 0.513, 1.941
    and 3.672 at ff_hot, which leaves code 3 short, and its one-pixel operating point at ss_cold failed as in 5.
 
-In every failing case ngspice reports a singular matrix at the internal noise node of a PSP device in a long chain
-of subthreshold segments (the vcg replica's segments, the start-up's sense string, the PH2 diodes' segments), and
-the committed design reaches that same bench's operating point at code 3 only through the transient fallback. The
+In the failing cases ngspice reports singular matrices at nodes inside long chains of subthreshold segments, often
+at the internal noise node of a PSP device (the vcg replica's segments, the start-up's sense string, the PH2 diodes'
+segments), and the committed design reaches that same bench's operating point at code 3 only through the transient fallback. The
 bias is therefore kept as in attempt 1, and the ratio rows stay on signoff/pending with its figures. Attempt 5 is
 the circuit to take once the one-pixel bench's operating point at ss_cold is made robust.
 
