@@ -28,8 +28,6 @@ STRIP_PIXELS = 3
 LEVELS = ("3n", "10n", "30n", "100n", "300n")
 CODES = (0, 1, 2, 3)
 CODE_LEVELS = ("3n", "30n", "300n")
-CODE_NOMINAL = {1: 0.5, 2: 2.0, 3: 4.0}
-CODE_TOLERANCE = 0.03
 NETLISTS = {"schematic": "schematic", "layout": "extracted"}
 
 # Where each row is read. Every bench of the row runs the transistor row with the extracted strip as
@@ -282,7 +280,9 @@ def code_table(taus, reference):
 
 
 def code_ratio_table(bias):
-    """tau(code) over tau(0) at 30 nA at every corner, and the corners where one leaves 3% of its nominal."""
+    """tau(code) over tau(0) at 30 nA at every corner, and the corners where one misses its row in the bias's
+    configuration (a 3% window about 0.5, 2 and 4)."""
+    rows = spec_rows(ROOT / "signoff" / "bias.toml")
     lines = ["| Corner | Code 1 | Code 2 | Code 3 |", "|---|---|---|---|"]
     outside = []
     for corner in CORNERS:
@@ -292,7 +292,7 @@ def code_ratio_table(bias):
             PROBLEMS.append(f"bias_tau bench at {corner} printed no ratio for every code")
             return None
         lines.append(f"| {corner} | " + " | ".join(f"{ratio:.3f}" for ratio in ratios) + " |")
-        if any(abs(ratio / CODE_NOMINAL[code] - 1) > CODE_TOLERANCE for code, ratio in zip(CODES[1:], ratios)):
+        if not all(holds(rows[f"ratio_code{code}"], [ratio]) for code, ratio in zip(CODES[1:], ratios)):
             outside.append(corner)
     if outside:
         verdict = (f"At {' and '.join(outside)} a ratio falls outside 3% of its nominal; signoff/pending lists it, "
