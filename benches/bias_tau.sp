@@ -8,6 +8,9 @@
 .include ../cells/pixel.sp
 .include supplies.sp
 .param light=30n sel0=0 sel1=0
+* The sparse solver: with KLU the operating point at ss_cold fell back to the transient at codes 1 to 3
+* in runs of this deck's netlist, and with this solver it converges by gmin stepping at every code and level.
+.option sparse
 
 * code pins on vddd levels through 100 ohm
 vsel0 selsrc0 0 {sel0*vddd}

@@ -283,9 +283,12 @@ and corner as given.
        switch loses about 0.8 nA through its gate oxide, so the code ratios read 0.518, 1.92 and 3.68 against 0.5, 2
        and 4.
      - high
-     - Open. Six attempts are in the design notes ("Bias block"); two level shifts met every ratio at ff_hot, but
-       one left the row's operating point at ss_cold unsolved and the other the one-pixel bench's, so the group
-       stays diode-connected and the rows stay on signoff/pending.
+     - Block a (14 units) stays diode-connected on vtau and passes its current down through a diode of two unit
+       devices to the other blocks' drains, which sit one VSG below vtau; the switched blocks join by gate and
+       drain through 0.3u/1u switches, their gates held at vdd while out. The one-pixel bench selects the sparse
+       solver and the cell sets a nodeset on the drains, so its operating point converges at ss_cold. Seven
+       attempts are in the design notes ("Bias block"). bias_tau reads 0.508, 1.990 and 3.967 at ss_cold and
+       0.510, 1.977 and 3.938 at ff_hot, and the ratios hold at the five crossings of make crossings.
      - bias configuration, ratio_code1 to ratio_code3 at every corner; code_step (bias_code) for the decoding
    * - 34
      - A fit of a code's time constant from one tau after the edge reads 10% high at code 1 and ff_hot behind a
