@@ -30,30 +30,22 @@ xunit unit vtau vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 .control
 op
 let i0_code0 = i(vunit)
-let vsg_code0 = v(vdd) - v(vtau)
-let vsd_code0 = v(vdd) - v(xbias.taudrain)
 
 alterparam sel0=1
 reset
 op
 let i0_code1 = i(vunit)
-let vsg_code1 = v(vdd) - v(vtau)
-let vsd_code1 = v(vdd) - v(xbias.taudrain)
 
 alterparam sel0=0
 alterparam sel1=1
 reset
 op
 let i0_code2 = i(vunit)
-let vsg_code2 = v(vdd) - v(vtau)
-let vsd_code2 = v(vdd) - v(xbias.taudrain)
 
 alterparam sel0=1
 reset
 op
 let i0_code3 = i(vunit)
-let vsg_code3 = v(vdd) - v(vtau)
-let vsd_code3 = v(vdd) - v(xbias.taudrain)
 
 * tau goes as 1 / I0, so each ratio is I0 at code 0 over I0 at the code
 let i0_code0_na = 1e9 * op1.i0_code0
@@ -67,17 +59,5 @@ let step_2 = op1.i0_code0 / op3.i0_code2
 let step_3 = op3.i0_code2 / op4.i0_code3
 let code_step = min(step_0, min(step_2, step_3))
 print i0_code0_na unit_ratio_code1 unit_ratio_code2 unit_ratio_code3 code_step
-* the vtau group's operating point at each code: its source-gate voltage, and the source-drain voltage
-* of the units that drain on taudrain, which must stay a few UT or more for each unit to copy as a pixel's
-let vsg_code0_mv = 1e3 * op1.vsg_code0
-let vsg_code1_mv = 1e3 * op2.vsg_code1
-let vsg_code2_mv = 1e3 * op3.vsg_code2
-let vsg_code3_mv = 1e3 * op4.vsg_code3
-let vsd_code0_mv = 1e3 * op1.vsd_code0
-let vsd_code1_mv = 1e3 * op2.vsd_code1
-let vsd_code2_mv = 1e3 * op3.vsd_code2
-let vsd_code3_mv = 1e3 * op4.vsd_code3
-print vsg_code0_mv vsg_code1_mv vsg_code2_mv vsg_code3_mv
-print vsd_code0_mv vsd_code1_mv vsd_code2_mv vsd_code3_mv
 .endc
 .end

@@ -57,16 +57,14 @@ set wr_vecnames
 * record therefore runs with TT of darea at zero. TT I is 2 fC at 3 nA and 0.2 pC at 300 nA, and it
 * is held only while a photodiode is forward biased, early in each ramp.
 
-* fast ramps; reset drops the save list and the model change, so both follow each reset. Steps of up
-* to 0.2 us stopped the 300 nA record with 'timestep too small' at pixel 0's area junction 7.07 us in,
-* fast at -10 C, with KLU and with the sparse solver alike, while that node sat still at 1.0 V.
+* fast ramps; reset drops the save list and the model change, so both follow each reset
 foreach level 3n 300n
   alterparam light=$level
   alterparam ramp=1u
   reset
   altermod darea tt=0
   save vdd xlit.xrow.xbias.degen vreplica#branch temperature
-  tran 0.1u 61u 0 0.1u uic
+  tran 0.1u 61u 0 0.2u uic
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
   wrdata startup_fast_{$level}.dat vdd iref vr

@@ -74,7 +74,6 @@ xf23 s22 gate s23 vss sg13_lv_nmos w=0.5u l=10u as=0.09p ad=0.09p ps=0 pd=0
 xf24 s23 gate vss vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.09p ps=1.68u pd=0
 .ends bias_string24
 
-
 * Diode or mirror side of the reference, 200 nA: sixteen strings of two fingers, 160 um2
 .subckt bias_side drain gate vss
 xs1 drain gate vss bias_string2
@@ -117,7 +116,6 @@ xu12 drain gate vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 xu13 drain gate vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xu14 drain gate vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bias_tau14
-
 
 * two-input and three-input NOR and an and-or-invert on vddd, for the group switches
 .subckt bias_nor2 out a b vddd vss
@@ -210,60 +208,32 @@ xmirrorcas15 pgate cascode mirror vss bias_cascode
 xmirrorcas16 pgate cascode mirror vss bias_cascode
 
 * vtau sink, I_ref / 8: six strings of six fingers (180 um2) against the diode's sixteen strings
-* of two, with two cascode fingers against sixteen for the same current density. It sinks from the
-* group's drains (taudrain), which the level shift below holds under vtau.
+* of two, with two cascode fingers against sixteen for the same current density
 xtausink1 tauinner ngate vss bias_string6
 xtausink2 tauinner ngate vss bias_string6
 xtausink3 tauinner ngate vss bias_string6
 xtausink4 tauinner ngate vss bias_string6
 xtausink5 tauinner ngate vss bias_string6
 xtausink6 tauinner ngate vss bias_string6
-xtaucas1 taudrain cascode tauinner vss bias_cascode
-xtaucas2 taudrain cascode tauinner vss bias_cascode
+xtaucas1 vtau cascode tauinner vss bias_cascode
+xtaucas2 vtau cascode tauinner vss bias_cascode
 
 * vtau diode group of the pixel's own I0 unit, so each pixel's unit carries I0 = I_ref / M with
-* M = 8 times the units in the group. Block a is always in; b, c and d join for 14, 28, 56 and 112
-* units at codes 1, 0, 2 and 3. Block a is diode-connected on vtau and feeds the level shift below;
-* the switched blocks drain on taudrain, one level shift under vtau, so they stay saturated.
+* M = 8 times the units in the group. Block a is always in; b, c and d join through switches in
+* their drains, for 14, 28, 56 and 112 units at codes 1, 0, 2 and 3.
 xgroupa vtau vtau vdd bias_tau14
-xgroupb taub gateb vdd bias_tau14
-xgroupc1 tauc gatec vdd bias_tau14
-xgroupc2 tauc gatec vdd bias_tau14
-xgroupd1 taud gated vdd bias_tau14
-xgroupd2 taud gated vdd bias_tau14
-xgroupd3 taud gated vdd bias_tau14
-xgroupd4 taud gated vdd bias_tau14
-* A switched block joins by its drains and its gates. Drain switches, on with their gate low, small
-* and each in its own well: an open one sees VSG = 0, and an on 1u/4u switch lost about 0.8 nA
-* through its gate oxide at ff_hot, current that the units carry and the sink never sees.
-xswitchb taudrain offb taub taub sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xswitchc taudrain offc tauc tauc sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xswitchd taudrain offd taud taud sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* Gate switches, the same size, and pull-ups that hold an open block's gates at vdd. On a step to a
-* longer time constant the joining gates then share their charge onto vtau, which moves vtau the way
-* it has to go. With the gates always on vtau, the joining units carried four times the sink's
-* current, taudrain rose to vdd and cut the level shift off, and an I0 unit took 32 us to settle
-* within 1% at ss_cold (bias alone); with the gates switched it takes 18 us.
-xgswitchb gateb offb vtau vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xgswitchc gatec offc vtau vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xgswitchd gated offd vtau vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpullb gateb onb vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpullc gatec onc vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xpulld gated ond vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xinvb onb offb vddd vss bias_inv
-xinvc onc offc vddd vss bias_inv
-xinvd ond offd vddd vss bias_inv
-
-* Level shift. With the whole group diode-connected its units sit at VSD = VSG, 0.07 V at ff_hot and
-* code 3, in weak-inversion triode, and M read 13% low. Block a passes its current through a diode of
-* two unit devices (it carries fourteen units' current) down to taudrain, so the switched units'
-* drains sit one VSG under vtau (0.12 to 0.3 V). Every unit's current still ends in the sink. A
-* follower in the same place met the ratios, but its high-impedance node left the row's operating
-* point at ss_cold unsolved.
-xlevel taudrain taudrain vtau vtau sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=2
-* reverse diode, off in operation (VSG = 0, 50 pA at ff_hot): it ties vtau to taudrain should the
-* drains rise above it, a state that otherwise stalls the operating-point search
-xlevelback vtau vtau taudrain vtau sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xgroupb taub vtau vdd bias_tau14
+xgroupc1 tauc vtau vdd bias_tau14
+xgroupc2 tauc vtau vdd bias_tau14
+xgroupd1 taud vtau vdd bias_tau14
+xgroupd2 taud vtau vdd bias_tau14
+xgroupd3 taud vtau vdd bias_tau14
+xgroupd4 taud vtau vdd bias_tau14
+* Group switches, on with their gate low. They are long because an open switch sees only the
+* units' VSG (0.12 V at ff_hot) and a short one leaks about a nA there, 4% of the line current.
+xswitchb vtau offb taub vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitchc vtau offc tauc vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitchd vtau offd taud vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vstd. Six unit devices carry 6 I_s from I_ref / 16 (two strings of four fingers), so I_s is 2.1 nA
 xstd1 vstd vstd vdd vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -303,12 +273,10 @@ xsensereset sense enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.2
 xinject cascode sense injectsource vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xinjectenable injectsource enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* Power-down. With en low the PMOS gates, both supply lines and taudrain go to vdd and every NMOS gate
+* Power-down. With en low the PMOS gates and both supply lines go to vdd and every NMOS gate
 * and inner node to vss, so nothing conducts and nothing floats.
 xoffpgate pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xofftau vtau en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* long, so that with en high it loads taudrain by picoamperes
-xofftaudrain taudrain en vdd vdd sg13_lv_pmos w=0.3u l=10u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xoffstd vstd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xoffngate ngate enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xoffcascode cascode enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -316,8 +284,8 @@ xoffmirror mirror enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.2
 xofftauinner tauinner enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 xoffstdinner stdinner enb vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* Mode logic on vddd. A block's switches open only with en high, so with en low every switched
-* drain sits on taudrain and every switched gate on vtau, both at vdd.
+* Mode logic on vddd. A group's switch opens only with en high, so with en low every switched
+* drain sits on vtau at vdd.
 xinven enb en vddd vss bias_inv
 xinvsel0 sel0b tau_sel0 vddd vss bias_inv
 * b is out at code 1
@@ -326,8 +294,4 @@ xgateb offb enb sel0b tau_sel1 vddd vss bias_nor3
 xgatec offc enb tau_sel1 vddd vss bias_nor2
 * d is in at code 3 alone
 xgated offd tau_sel0 tau_sel1 enb vddd vss bias_aoi21
-* Starting guess for ngspice's operating-point search, released before the solution is taken. With
-* taudrain starting at vss, the one-pixel operating point at ss_cold, 3 nA and code 3 failed every
-* stepping method; vdd less 0.45 V lies within 0.25 V of taudrain at every corner read.
-.nodeset v(taudrain)={vdd-0.45}
 .ends cgm_bias

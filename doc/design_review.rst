@@ -283,12 +283,11 @@ and corner as given.
        switch loses about 0.8 nA through its gate oxide, so the code ratios read 0.518, 1.92 and 3.68 against 0.5, 2
        and 4.
      - high
-     - Block a (14 units) stays diode-connected on vtau and passes its current down through a diode of two unit
-       devices to the other blocks' drains, which sit one VSG below vtau; the switched blocks join by gate and
-       drain through 0.3u/1u switches, their gates held at vdd while out. The one-pixel bench selects the sparse
-       solver and the cell sets a nodeset on the drains, so its operating point converges at ss_cold. Seven
-       attempts are in the design notes ("Bias block"). bias_tau reads 0.508, 1.990 and 3.967 at ss_cold and
-       0.510, 1.977 and 3.938 at ff_hot, and the ratios hold at the five crossings of make crossings.
+     - Open. Seven attempts are in the design notes ("Bias block"). Four met every ratio at ff_hot; three of them
+       left an operating point at ss_cold unsolved, and the seventh (a level-shift diode under the group, blocks
+       joined by gate and drain) met the ratios at every corner and crossing read but left the strip decks'
+       operating point to the transient fallback and took CI to 2620 s. The group stays diode-connected, the
+       one-pixel bench selects the sparse solver, and the rows stay on signoff/pending.
      - bias configuration, ratio_code1 to ratio_code3 at every corner; code_step (bias_code) for the decoding
    * - 34
      - A fit of a code's time constant from one tau after the edge reads 10% high at code 1 and ff_hot behind a

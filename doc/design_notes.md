@@ -238,11 +238,6 @@ reset, which drops model changes). TT I is 2 fC at 3 nA and 0.2 pC at 300 nA and
 forward biased, early in each ramp; the photodiode's junction capacitance stays in. The 1 ms ramp now runs with a
 1 us step limit at every supply.
 
-With the present bias the 1 us ramp at 300 nA stopped again, fast at -10 C (make crossings): 'timestep too small'
-at pixel 0's area junction 7.07 us into the record, with KLU and with the sparse solver alike, while that node sat
-still at 1.0 V and I_ref was settling. With steps of at most 0.1 us instead of 0.2 us on the fast ramps the record
-runs through, and the reference settles in 6.25 us (signoff sim of startup at ff_hot with temp=-10).
-
 The bias's own supply current can't be read inside the row, so the loop bench no longer prints it; the power bench
 covers the whole row's supply.
 
@@ -413,16 +408,16 @@ finishing.
 ### Time-constant code
 
 The vtau diode group is built from blocks of 14 units: block a is always in, and blocks b, c (two) and d (four)
-join through PMOS switches, for 14, 28, 56 and 112 units at codes 1, 0, 2 and 3. Mode logic on vddd (inverters, a
-NOR2, a NOR3 and an AOI21) drives the switches. With the whole group diode-connected on vtau, as first built, the
-one-pixel bias_tau bench read tau(code) over tau(0) of 0.509, 1.987 and 3.905 at tt and 0.528, 1.882 and 3.458 at
-ff_hot (signoff sim of bias_tau, one corner a run), so the ratio rows missed at ff_hot. There the group's
-source-gate voltage is 0.12 V at code 0 and 0.069 V at code 3, 2.5 to 4 UT, so the diode-connected units ran in
-weak-inversion triode while each pixel's unit is saturated, and each 1u/4u switch that was on lost about 0.8 nA
-through its gate oxide, current that left between the units and the sink. Seven attempts are recorded:
+join through PMOS switches in their drains, for 14, 28, 56 and 112 units at codes 1, 0, 2 and 3. Mode logic on vddd
+(inverters, a NOR2, a NOR3 and an AOI21) drives the switches. The one-pixel bias_tau bench reads tau(code) over
+tau(0) of 0.509, 1.987 and 3.905 at tt and 0.528, 1.882 and 3.458 at ff_hot (signoff sim of bias_tau, one corner a
+run), so the ratio rows miss at ff_hot. There the group's source-gate voltage is 0.12 V at code 0 and 0.076 V at
+code 3, 2.5 to 4 UT, so the diode-connected units run in weak-inversion triode while each pixel's unit is saturated,
+and each 1u/4u switch that is on loses about 0.8 nA through its gate oxide, current that leaves between the units
+and the sink. Three attempts are recorded:
 
-1. The diode-connected group with 1u/4u switches in the drains (a 1u/0.13u switch left open leaked 4 nA into vtau
-   at ff_hot): 0.528, 1.882 and 3.458 at ff_hot.
+1. The diode-connected group with 1u/4u switches (a 1u/0.13u switch left open leaked 4 nA into vtau at ff_hot):
+   0.528, 1.882 and 3.458 at ff_hot, the design as it stands.
 2. The units' drains on a node of their own, one PMOS source-follower VSG below vtau (two 10u/1u fingers in their
    own well on I_ref / 5), 0.3u/1u switches each in its own well, and 600 fF on that node: per-unit ratios within
    their limits at five corners and crossings by operating point, but vtau overshot by 34 to 57 mV on a code step.
@@ -430,6 +425,11 @@ through its gate oxide, current that left between the units and the sink. Seven 
    to 3.998 at tt, ss_cold and ff_hot, with 78 to 82 degrees of loop phase margin and a code step settling to 1% in
    20 us, but the whole row's operating point at ss_cold then failed every stepping method and fell back to the
    transient (edge bench), so it was not taken.
+
+Three more attempts followed. Each was judged first by the I0 of one pixel unit on vtau at the operating point, at
+the three corners and five crossings (a quick deck outside the project), then by bias_tau and by the row's edge
+bench at ss_cold, whose operating point is the hardest one of the row:
+
 4. An NMOS follower down from the drains and a PMOS follower back up to vtau (four 10u/1u NMOS fingers on
    I_ref / 16, two 10u/1u PMOS on 80 nA, 2.4 pF on the drains). The shift, a difference of two subthreshold gate
    voltages, is 0.13 to 0.20 V at the corners and crossings read, and the loop has 78 to 81 degrees of phase margin
@@ -439,64 +439,66 @@ through its gate oxide, current that left between the units and the sink. Seven 
    stepping and with pivtol at 1e-18. With an ideal buffer in place of both followers it failed the same way, so
    the cause is the high-impedance node between the drains and vtau, not the followers.
 5. No high-impedance node: seven units of block a diode-connected on vtau, and their current taken down to the
-   other units' drains (taudrain) through a unit-sized PMOS diode, with a reverse diode for the search, so every
-   unit's current still ends in the sink and the drains sit one VSG under vtau. The edge bench's operating point at
-   ss_cold then converged by dynamic gmin stepping, and bias_tau read 0.509, 1.984 and 3.966 at ff_hot. But
-   bias_tau's one-pixel operating point at ss_cold and 3 nA failed every stepping method at codes 2 and 3, and at
-   code 3 the transient fallback failed too. With gmin at 1e-13 or 1e-12 in a copy of that deck, code 3 still
-   failed every stepping method.
-6. The group of attempt 1 with only the switches made small (0.3u/1u, each in its own well): bias_tau read 0.513,
-   1.941 and 3.672 at ff_hot, which leaves code 3 short, and its one-pixel operating point at ss_cold failed as in 5.
-7. The present design, attempt 5 with three changes. First, the operating point. With KLU, the one-pixel deck's
-   operating point at ss_cold fell back to the transient at code 3 even with the bias of attempt 1 (runs of the
-   deck's netlist one code and level a process). The singular matrices that ngspice reports sit at the internal
-   noise node of PSP devices, whose only conductance is 1/mig, vanishingly small in deep subthreshold. A shunt of
-   1e-15 to 1e-13 S on every node (rshunt) and pivtol at 1e-20 did not help; the sparse solver did: with it the
-   bias of attempt 1 converged by gmin stepping at every code and level at ss_cold, 21 s for the twelve operating
-   points against 147 s with KLU. bias_tau now selects that solver for itself. With attempt 5 on the sparse solver
-   only 3 nA at code 3 still fell back, and there the search started taudrain at vss; a nodeset of vdd less 0.45 V
-   on taudrain in the cell (within 0.25 V of its value at every corner read, 0.22 to 0.67 V below vdd) lets gmin
-   stepping converge, and ngspice releases it before the solution. Second, block a is diode-connected whole (14
-   units) and passes its current through a diode of two unit devices, so vtau's conductance is twice that of
-   attempt 5. Third, the switched blocks join by their gates as well as their drains (below).
-   bias_tau reads 0.508, 1.990 and 3.967 at ss_cold and 0.510, 1.977 and 3.938 at ff_hot (signoff sim of bias_tau
-   at each corner, no transient fallback), and bias_code reads the group's source-gate voltage and the switched
-   units' source-drain voltage at each code (69 to 147 mV and 215 to 376 mV at ff_hot).
+   other units' drains through a unit-sized PMOS diode (and a reverse diode for the search), so every unit's current
+   still ends in the sink and the drains sit one VSG under vtau. The edge bench's operating point at ss_cold then
+   converged by dynamic gmin stepping, and bias_tau read 0.509, 1.984 and 3.966 at ff_hot. But bias_tau's one-pixel
+   operating point at ss_cold and 3 nA failed every stepping method at codes 2 and 3, and at code 3 the transient
+   fallback failed too, so its ss_cold rows had no value. With gmin at 1e-13 or 1e-12 in a copy of that deck, code 3
+   still failed every stepping method.
+6. The present group with only the switches made small (0.3u/1u, each in its own well): bias_tau read 0.513, 1.941
+   and 3.672 at ff_hot, which leaves code 3 short, and its one-pixel operating point at ss_cold failed as in 5.
 
-A step of the code from 0 to 3 in attempt 5 and in 7 before the gate switches settled slowly. The joining units,
-gates on vtau, carried four times the sink's current at the old vtau, so taudrain rose to within 20 mV of vdd, the
-level-shift diode was cut off, and taudrain came back down only on the fourteen diode units' share of the sink's
-current. vtau overshot meanwhile, and an I0 unit took 25.4 us (attempt 5, the row's restart bench at ss_cold) and
-32.3 us (14 diode units, the bias alone with the row's vtau load) to come within 1%, against 20 us. Held at vdd by
-pull-ups while the block is out and switched onto vtau as it joins, the joining gates share their charge onto vtau
-and move it the way it has to go, about 100 mV past its new value, and taudrain stays below vtau. Gates switched
-alone left the open blocks' units at VSG = 0 on taudrain, whose leak read code 3 at 3.39 (bias alone, ff_hot), so
-the drains are switched too. The restart bench's code change on the row at ss_cold now settles in 7.3 us from 3 to
-0 and 18.4 us from 0 to 3 (signoff sim of restart_3n and restart_300n at ss_cold), against 15.7 us with the bias of
-attempt 1: the rows hold, with less margin than before.
+A seventh attempt followed:
+
+7. Attempt 5 with block a diode-connected whole (14 units) through a diode of two unit devices, the switched blocks
+   joined by gate as well as drain (gates held at vdd by pull-ups while out, so that a joining block shares its gate
+   charge onto vtau the way vtau has to move), the sparse solver in bias_tau and a nodeset of vdd less 0.45 V on
+   taudrain in the cell. bias_tau read 0.508, 1.990 and 3.967 at ss_cold and 0.510, 1.977 and 3.938 at ff_hot, with
+   no transient fallback, and the code change on the row at ss_cold settled in 7.3 and 18.4 us (restart benches).
+   One run of make crossings met every code ratio at the five crossings (0.506 to 0.510, 1.978 to 2.000 and 3.927
+   to 4.020). But in the CI run of its commit (429a568, 2620 s against 30 minutes) the drawn strip with the bias
+   (strip_tau, and the model bench's strip_tau and strip_onset) reached its operating point at tt and ss_cold only
+   through the transient fallback, and the row's 300 nA restart, drop and brown-out records at ff_hot ran twice as
+   long as with attempt 1 (drop_300n alone at ff_hot: 249 s against 132 s, both run side by side). The strip's
+   operating point at ss_cold, read alone, converged in 10 s with the bias of attempt 1 and fell back with that of
+   attempt 7 with KLU or the sparse solver, with or without the nodeset, with other nodesets on taudrain and vtau,
+   with more gmin and source steps and with more iterations. Attempt 7 was therefore not taken; its cell is kept
+   in the repository's history at that commit.
+
+In the failing cases ngspice reports singular matrices at nodes inside long chains of subthreshold segments, often
+at the internal noise node of a PSP device (the vcg replica's segments, the start-up's sense string, the PH2 diodes'
+segments). With KLU the one-pixel deck's operating point at ss_cold fell back to the transient at code 3 with the
+bias of attempt 1 too (runs of the deck's netlist, one code and level a process). The internal noise node of a PSP
+device has 1/mig as its only conductance, vanishingly small in deep subthreshold.
+A shunt of 1e-15 to 1e-13 S on every node (rshunt) and pivtol at 1e-20 did not help; the sparse solver did: with it
+the bias of attempt 1 converged by gmin stepping at every code and level at ss_cold, 21 s for the twelve operating
+points against 147 s with KLU, so bias_tau selects that solver for itself. The bias is kept as in attempt 1, and
+the ratio rows stay on signoff/pending with its figures. Attempt 7 is the circuit to take once the strip's
+operating point with it is made robust and its transient cost at ff_hot is found.
 
 The code decoding itself has a row of its own, read in a short bench (bias_code): the I0 of one pixel unit at each
 code at the operating point, with the codes in time-constant order (1, 0, 2, 3) each at least 1.5 times the one
-before. It reads 1.96 to 2.00 at the three corners (signoff sim of bias_code), and the bias's planted fault, the two
-select bits swapped in the port list, drops it to 0.50.
+before. It reads 1.98 at tt, 2.00 at ss_cold and 1.82 at ff_hot (signoff sim of bias_code), and the bias's planted
+fault, the two select bits swapped in the port list, drops it to 0.50.
 
 ### The row at codes 1 and 3
 
 `make tau-codes` runs the row with the extracted strip at codes 1 and 3, at the five light levels of the tau bench,
-each fit placed by its own code's time constant as in bias_tau. Its results with the present bias (one run of the
-target, signoff sim of tau_code1 and tau_code3 at the three corners):
+each fit placed by its own code's time constant as in bias_tau. Its results (signoff sim of tau_code1 and
+tau_code3, one run a corner):
 
 | Code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 1 | 9.95 to 10.35 us, ratio 1.040 | 3, 10 and 30 nA only (below) | 8.16 to 8.53 us at 10 to 300 nA; no value at 3 nA |
-| 3 | 77.74 to 79.19 us, ratio 1.019 | 94.74 to 96.41 us, ratio 1.018 | 62.70 to 63.93 us, ratio 1.020 |
+| 1 | 9.96 to 10.36 us, ratio 1.040 | 11.92 to 12.49 us, ratio 1.047 | 8.09 to 8.47 us at 10 to 300 nA; no value at 3 nA |
+| 3 | 76.19 to 77.63 us, ratio 1.019 | not read (below) | 53.16 to 54.00 us, ratio 1.016 |
 
-At code 1 and 3 nA the fits from 20 us and 30 us after the edge differ by 2.6% at ff_hot, beyond the 2% at which the
-fit gives no value, and by 1.9% at tt; at 10 nA and above they agree within 0.7%. The input path's pole at 3 nA
-(about 2 us) has decayed to e^-10 by the first fit's start, so it alone does not explain the difference, and the
-cause is not yet found (signoff/pending, code1-3n-fit). At ss_cold the row's operating point at 10 nA failed every
-stepping method at both codes and went to the transient fallback (signoff/pending, bias-code3-op). At code 1 that
-run then reached signoff's limit of 30 minutes during its 100 nA record, so its 100 and 300 nA levels gave no value.
+At code 1, 3 nA and ff_hot the fits from 20 us and 30 us after the edge differ by 2.7%, beyond the 2% at which the
+fit gives no value. At tt they differ by 1.9% there, and at 10 nA and above within 1%. The one-pixel bench reads the
+same case 1.8% apart. The input path's pole at 3 nA (about 2 us) has decayed to e^-10 by the first fit's start, so
+it alone does not explain the difference, and the cause is not yet found (signoff/pending, code1-3n-fit). At code 3
+and ss_cold the row's operating point at 10 nA failed every stepping method and went to the transient fallback
+(signoff/pending, bias-code3-op), and that run was stopped before its last three levels so as not to share the
+machine with a CI run.
 
 ## Crossings
 
@@ -504,37 +506,29 @@ run then reached signoff's limit of 30 minutes during its 100 nA record, so its 
 of the bias configuration, outside CI where the locked corners leave gaps: slow transistors at 85 C, fast
 transistors at -10 C, fast and hot at 1.08 V, and slow transistors with fast passives and the reverse (two corners
 added to scratch copies of the configurations). The figures below come from one run of each of its commands with
-the present pixel and the present bias (block a diode-connected with its level-shift diode, blocks joined by gate
-and drain), the row's benches on the extracted strip.
+the present pixel (PH2's 1u/4u shift and charge transistors, the strip redrawn for them) and the present bias, the
+row's benches on the extracted strip.
 
 | Crossing | tau, 3 to 300 nA | 3 nA fits apart | Onset | Edge | H path | Start-up |
 |---|---|---|---|---|---|---|
-| slow, 85 C | 23.67 to 24.17 us (1.021) | -0.46% | 2.32 | 60.3% | 0.200 | 7.60 us, 1.25 |
-| fast, -10 C | 15.64 to 16.35 us (1.045) | -0.01% | 2.46 | 64.0% | 0.244 | 6.25 us, 1.23 |
-| fast and hot, 1.08 V | 16.10 to 16.67 us (1.035) | -0.46% | 2.46 | 62.6% | 0.224 | 6.03 us, 1.28 |
-| slow, fast passives | 16.09 to 16.88 us (1.049) | 0.24% | 2.35 | 61.8% | 0.223 | 6.66 us, 1.21 |
-| fast, slow passives | 23.15 to 23.60 us (1.019) | -0.26% | 2.50 | 65.1% | 0.224 | 6.83 us, 1.30 |
+| slow, 85 C | 23.62 to 24.09 us (1.020) | -0.56% | 2.32 | 60.3% | 0.200 | 7.56 us, 1.25 |
+| fast, -10 C | 15.41 to 16.09 us (1.044) | -0.19% | 2.46 | 64.0% | 0.244 | 6.19 us, 1.23 |
+| fast and hot, 1.08 V | 15.72 to 16.27 us (1.035) | -0.64% | 2.46 | 62.5% | 0.224 | 6.03 us, 1.28 |
+| slow, fast passives | 16.09 to 16.85 us (1.047) | 0.14% | 2.35 | 61.8% | 0.223 | 6.56 us, 1.21 |
+| fast, slow passives | 22.00 to 22.43 us (1.020) | -0.39% | 2.50 | 64.9% | 0.224 | 6.83 us, 1.30 |
 
 The time-constant ratio over light is in parentheses, the onset column is the PH1 peak over its settled change
 (no spike at any crossing), the H path column is h_gate's own delay over the photodiode node's, and the start-up
-column is the settling after the slowest ramp with the voltage across R over UT ln 8. The two 3 nA fits agree
-within 0.5% at every crossing. tau_typ is stated at tt alone and reads as missed at every crossing. In that run the startup bench
-stopped at fast and -10 C with 'timestep too small' on its 1 us ramp at 300 nA ("Start-up on the whole row"); the
-figure in that cell comes from a rerun of that one command after the fix, and the other start-up figures from steps
-of up to 0.2 us on the fast ramps.
+column is the settling after the slowest ramp with the voltage across R over UT ln 8. The two 3 nA fits now agree
+within 1% at every crossing. tau_typ is stated at tt alone and reads as missed at every crossing.
 
-The bias alone with one pixel:
-
-| Crossing | bias_tau, code 0 | Code ratios 1, 2, 3 | Ratio over light, codes 0 to 3 | Restart | V(R) over UT ln 8 | en low |
-|---|---|---|---|---|---|---|
-| slow, 85 C | 23.03 us | 0.506, 2.000, 4.020 | 1.009 to 1.047 | 11.4 us | 1.25 | 19.6 nA |
-| fast, -10 C | 15.28 us | 0.510, 1.980, 3.936 | 1.020 to 1.073 | 9.6 us | 1.23 | 5.9 nA |
-| fast and hot, 1.08 V | 15.60 us | 0.510, 1.978, 3.936 | 1.014 to 1.050; none at code 1 | 9.5 us | 1.28 | 121.0 nA |
-| slow, fast passives | 15.75 us | 0.509, 1.983, 3.953 | 1.029 to 1.080 | 9.8 us | 1.21 | 0.3 nA |
-| fast, slow passives | 22.56 us | 0.510, 1.978, 3.927 | 1.013 to 1.046 | 11.0 us | 1.30 | 124.4 nA |
-
-The code ratios now hold at every crossing (the two passive crossings read from the run's table of values). At fast and hot with 1.08 V the code 1 fits at 3 nA differ by 2.02%, so that level gives no
-value and light_ratio_code1 none, as in the row at code 1 ("The row at codes 1 and 3"). The bias's current with en low is judged at 27 C only (tt).
+The bias alone with one pixel: bias_tau 15.0 to 22.95 us at code 0, restart 9.5 to 11.3 us, V(R) over UT ln 8 at
+1.21 to 1.30. The code ratios hold slow at 85 C (0.507, 1.992, 3.984) and with slow transistors and fast passives
+(0.510, 1.981, 3.939), and miss wherever the transistors are fast: 0.519, 1.937 and 3.765 at -10 C, 0.519, 1.914 and
+3.562 at 1.08 V, and 0.532, 1.862 and 3.359 with slow passives, for the reason given under "Bias block". At fast and
+hot with 1.08 V the code 1 fits at 3 nA differ by 2.07%, so that level gives no value and light_ratio_code1 none. The
+bias's current with en low, judged at tt only, reads 7.8 nA fast at -10 C, 19.8 nA slow at 85 C and 122 to 128 nA
+hot and fast.
 
 ## CI time
 
