@@ -70,14 +70,15 @@ foreach level 3n 300n
   wrdata startup_fast_{$level}.dat vdd iref vr
 end
 
-* slow ramps
+* slow ramps, steps of up to 2 us; the ramp's twenty corners are breakpoints. Against 1 us the
+* settling times moved by under 0.01 us at the three corners, and the bench ran about a fifth faster.
 foreach level 3n 300n
   alterparam light=$level
   alterparam ramp=1m
   reset
   altermod darea tt=0
   save vdd xlit.xrow.xbias.degen vreplica#branch temperature
-  tran 2u 1.06m 0 1u uic
+  tran 2u 1.06m 0 2u uic
   let iref = i(vreplica)
   let vr = v(vdd) - v(xlit.xrow.xbias.degen)
   wrdata startup_slow_{$level}.dat vdd iref vr

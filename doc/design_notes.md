@@ -235,8 +235,12 @@ it its soft-breakdown current only below -3 N kT/q. There that current steps in 
 and the stored charge TT I steps with it. A lit node at 3 nA can't be integrated across that charge step, and the run
 stopped as the junctions' reverse bias passed 93 mV (3 N kT/q at 85 C). Fix: each record runs with TT of darea at zero (`altermod` after each
 reset, which drops model changes). TT I is 2 fC at 3 nA and 0.2 pC at 300 nA and is held only while a photodiode is
-forward biased, early in each ramp; the photodiode's junction capacitance stays in. The 1 ms ramp now runs with a
-1 us step limit at every supply.
+forward biased, early in each ramp; the photodiode's junction capacitance stays in. The 1 ms ramp then ran with a
+1 us step limit at every supply. Steps of up to 2 us moved the worst settling time by under 0.01 us at tt, ss_cold
+and ff_hot (6.84, 7.55 and 5.98 us; signoff sim of startup at the three corners against the CI run of commit
+5764285) and cut the bench's time by about a fifth, so the 1 ms ramp now runs with that limit. At the five
+crossings of make crossings the bench with that limit reads the figures given under "Crossings" to 0.01 us
+(signoff sim of startup at each crossing).
 
 The bias's own supply current can't be read inside the row, so the loop bench no longer prints it; the power bench
 covers the whole row's supply.
