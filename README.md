@@ -62,7 +62,7 @@ the pins; every bench of the row does the same unless it exercises the modes.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of commit 36477b2 with the shared folder beside it, which
+The figures below come from the CI run on a clean clone of commit 750f630 with the shared folder beside it, which
 read every row of the three configurations and caught every planted fault. signoff/rosedge.toml runs every bench of
 the row with the extracted netlist of the drawn strip (pixels 7 to 9); signoff/strip.toml judges the strip alone and signoff/bias.toml the bias alone with one schematic pixel. Power is
 read on row_schematic, sixteen schematic pixels, and the readout bench reads pixel 6, a schematic pixel beside the
@@ -103,12 +103,12 @@ samples at tt.
 | Recovery after a 100 to 10 nA step (own stretch row) | 85 us or less | 95.7 us | 118.4 us | 73.5 us | extracted strip | missed, listed in signoff/pending |
 | Strip time constant at 30 nA, strip alone | 12 to 30 us | 19.77 us | 24.09 us | 15.59 us | extracted strip | met |
 | Bias with one pixel: time constant at 30 nA, code 0 | 12 to 30 us | 18.83 us | 23.09 us | 14.77 us | schematic bias and pixel | met on the schematic; the bias is not drawn yet |
-| Code ratios tau(1), tau(2), tau(3) over tau(0) (own rows) | 0.5, 2, 4 within 3% | 0.512, 1.975, 3.906 | 0.509, 1.987, 3.939 | 0.529, 1.882, 3.457 | schematic bias and pixel | missed at ff_hot, listed in signoff/pending |
+| Code ratios tau(1), tau(2), tau(3) over tau(0) (own rows) | 0.5, 2, 4 within 3% | 0.512, 1.975, 3.904 | 0.509, 1.987, 3.955 | 0.529, 1.882, 3.457 | schematic bias and pixel | missed at ff_hot, listed in signoff/pending |
 | Code decoding: least I0 step between neighbouring codes (own row) | 1.5 or more | 1.983 | 1.997 | 1.817 | schematic bias | met on the schematic |
-| Time constant over light at each code (own rows) | 1.5 or less | 1.017 to 1.058 | 1.013 to 1.057 | 1.013 to 1.057 | schematic bias and pixel | met on the schematic |
-| vtau line current, sigma over mean, 30 samples (own row) | 1.5% or less | 1.44% | | | schematic bias | met on the schematic |
+| Time constant over light at each code (own rows) | 1.5 or less | 1.016 to 1.058 | 1.016 to 1.057 | 1.013 to 1.058 | schematic bias and pixel | met on the schematic |
+| vtau line current, sigma over mean, 30 samples (own row) | 1.5% or less | 1.44% |  |  | schematic bias | met on the schematic |
 | Bias start-up: restart, standing current (own rows) | 100 us, 2 nA | 10.4 us, 1.03 nA | 11.2 us, 0.79 nA | 9.6 us, 1.61 nA | schematic bias and pixel | met on the schematic |
-| Bias current with en low, 27 C (own row) | 10 nA or less | 5.4 nA | | | schematic bias | met on the schematic |
+| Bias current with en low, 27 C (own row) | 10 nA or less | 5.4 nA |  |  | schematic bias | met on the schematic |
 
 The specification's rows hold at every corner. At ss_cold the dark pixel beside the edge, pixel 7 on the drawn
 strip, reads -7.5 nA on the bus in this run, because its steering node comes down to the bus's level slowly through
@@ -117,7 +117,8 @@ and matches its schematic in LVS; its pixel is 40 um by 59.8 um, and extraction 
 constant against its schematic (design notes, "Extracted strip against its schematic"). In this CI run every planted
 fault was caught: the strip's layout fault, the bias's swapped select bits (on the code_step row) and the row's three.
 make crossings was last run with the present pixel and bias, before the step limits of the row's long records were
-widened, and the design notes ("Crossings") give its figures. doc/datasheet.md is written from this run.
+widened; its startup bench was run again at the five crossings with the present step limits and read the same
+figures, and the design notes ("Crossings") give them. doc/datasheet.md is written from this run.
 signoff/pending lists every open item with its reason.
 
 ## Use
@@ -161,9 +162,12 @@ it can and runs `make check`.
 
 ## CI
 
-CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 36477b2, on 8 cores with nothing else
-running, took 1689 s of wall time, within the 30 minutes the project aims at. The run of commit fa6bfba before it,
-with the bias and model benches on their finer step limits, took 1929 s. It holds pytest, then the strip's DRC, LVS,
+CI runs `.ci/run` on a fresh clone. The run on a clean clone of commit 750f630, on 8 cores with nothing else
+running, took 1625 s of wall time, within the 30 minutes the project aims at. The same design at commit 5764285,
+before the startup bench's 1 ms ramps took steps of up to 2 us and the row's own restart benches were listed
+longest first, took 1967 s, over that aim: the row's simulations took 12051 s of processor time there against
+10201 s here, and the same decks ran about a fifth slower on the same machine, so a run can vary by that much
+(design notes, "CI time"). It holds pytest, then the strip's DRC, LVS,
 extraction and bench, the bias configuration and the row's configuration side by side, each with its planted
 faults, the row's configuration holding the model bench, the sequencer's bench and its flow. The longest single
 simulations are the main bench (about 15 minutes at each corner with the machine full) and the startup bench

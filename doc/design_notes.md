@@ -552,6 +552,17 @@ steps of up to a twentieth of their time constant, and the model bench's 170 us 
 of commit 36477b2 took 1689 s with 196 minutes of processor time. The code ratios moved by at most 0.2% (0.528 to
 0.529 at code 1 and ff_hot).
 
+The seventh attempt at the code ratios (commit 429a568) took CI to 2620 s: the drawn strip's decks with that bias
+fell back to the transient operating point, which cost the model bench and its planted fault about 150 s a deck,
+and its 300 nA restart records at ff_hot ran twice as long. With the bias of attempt 1 back (commit 5764285) CI took
+1967 s, and the row's simulations 12051 s of processor time against 9927 s in the CI run of commit c54261f with the
+same decks: the main bench took 630 to 667 s a corner against 496 to 507 s, the same deck on the same machine. The
+startup bench's 1 ms ramps then took steps of up to 2 us, and the row's own rows are listed with their longest
+benches first (restart, then drop and brown-out, readout, stepdown), since signoff starts the own benches in the
+order of their rows. The CI run of commit 750f630 took 1625 s, with 10201 s of the row's simulations: in it the
+last eight benches ended within a minute of one another, and the planted faults took 233 s. A CI run here can thus vary
+by a fifth with nothing changed, and 1625 s leaves less than that below 30 minutes.
+
 ## Main bench and the clock
 
 The main bench first clocked the sequencer at 50 MHz with dwell 15, and took 13 CPU minutes at tt against the budget
