@@ -558,10 +558,10 @@ and its 300 nA restart records at ff_hot ran twice as long. With the bias of att
 1967 s, and the row's simulations 12051 s of processor time against 9927 s in the CI run of commit c54261f with the
 same decks: the main bench took 630 to 667 s a corner against 496 to 507 s, the same deck on the same machine. The
 startup bench's 1 ms ramps then took steps of up to 2 us, and the row's own rows are listed with their longest
-benches first (restart, then drop and brown-out, readout, stepdown), since signoff starts the own benches in the
-order of their rows. The CI run of commit 750f630 took 1625 s, with 10201 s of the row's simulations: in it the
+benches first (restart, then drop and brown-out, readout, stepdown), since in the runs read signoff started the
+own benches in the order of their rows. The CI run of commit 750f630 took 1625 s, with 10201 s of the row's simulations: in it the
 last eight benches ended within a minute of one another, and the planted faults took 233 s. A CI run here can thus vary
-by a fifth with nothing changed, and 1625 s leaves less than that below 30 minutes.
+by a fifth with the row's decks unchanged, and 1625 s leaves less than that below 30 minutes.
 
 ## Main bench and the clock
 
