@@ -311,3 +311,9 @@ and corner as given.
      - Each event is a bench of its own, the fault is aimed at a short operating-point bench (bias_code, row
        code_step), and the bias configuration runs beside the strip and the row.
      - CI wall time in the README
+   * - 37
+     - With vddd below vdd, the bias's PMOS enable and mode switches stay partly on and the time constant fails
+       its limits at ff_hot.
+     - high
+     - vddd is tied to vdd, stated in the README and datasheet.
+     - none; every bench ties vddd to vdd

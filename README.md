@@ -48,7 +48,7 @@ vdd or a column-parallel readout can use.
 | Port | Direction | Meaning |
 |---|---|---|
 | vdd, vss | supply | 1.2 V analog supply and ground |
-| vddd | supply | select logic supply |
+| vddd | supply | select logic supply, tied to vdd |
 | vsm, vh | in | diffusor gates, held at one value at every corner (0.25 V in the benches, lambda = 1.5 pixels when equal) |
 | pd0 to pd15 | in | photodiode cathodes |
 | sel0 to sel15 | in | one-hot pixel select, from the sequencer in rtl/scan_sequencer.sv |

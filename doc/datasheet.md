@@ -15,7 +15,7 @@ constant-gm reference, so n and UT cancel and the time constant holds at about 2
 | Port | Direction | Description |
 |---|---|---|
 | vdd | supply | analog supply, 1.08 to 1.32 V |
-| vddd | supply | supply of the select logic and the readout switches |
+| vddd | supply | supply of the select logic and the readout switches, tied to vdd |
 | vss | supply | ground |
 | vsm, vh | in | diffusor gate lines, each held at one value (0.25 V); lambda is sqrt(S_lat/S_vert) exp((vh - vsm)/(2 n UT)) |
 | pd0 to pd15 | in | photodiode nodes, one a pixel |
@@ -33,6 +33,7 @@ minus one) in, and sel (16), index (4) and frame out.
 | Condition | Range |
 |---|---|
 | Supply vdd | 1.08 to 1.32 V |
+| Supply vddd | tied to vdd |
 | Temperature | -10 to 85 C |
 | Photocurrent | 3 to 300 nA a pixel |
 | vsm, vh | 0.25 V |
@@ -191,6 +192,9 @@ Pixels 7 to 9 are drawn as one strip at a 40 um pitch, so each pixel is 40 um by
 - A dark pixel selected onto the bus first brings its steering node down to the bus's level through its bus
   switch alone, which is slow at ss_cold on the drawn strip: there the dark pixel beside the edge reads
   -7.5 nA in the main bench's 320 ns window (design notes, section "Dark pixels on the bus").
+- vddd must be tied to vdd, because the bias's enable and mode controls take vddd levels on PMOS devices whose
+  sources sit on vdd, so with vddd below vdd they stay partly on and the time constant fails its limits at the
+  fast corner.
 - rst_n of the sequencer is asynchronous and must be released while run is low, which the flow's constraints
   assume.
 - The model's accuracy is the one found in the model table above; it has no mismatch and no input or H-path
